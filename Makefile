@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# Makefile               netlists, benches and tests of kanboost
+# ----------------------------------------------------------------------------
+
+export PDK      ?= ihp-sg13g2
+PYTHON          ?= python3
+CONFIG          := signoff/kanboost.toml
+CELLS           := ckdrv dbl stage divider comp
+XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS        := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists test pytest signoff startup stage-stress clean
+
+all: netlists
+
+# ---- netlists --------------------------------------------------------------
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+
+netlists: $(NETLISTS) build/save/macro.spice
+
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	@test -s $@
+
+# Every net of the macro's MOS devices, saved for the stress measurement.
+build/save/macro.spice: $(NETLISTS) netlist/kanboost.spice netlist/det.spice benches/stress.py
+	@mkdir -p build/save
+	$(PYTHON) benches/stress.py --save-cards --top xmacro $(NETLISTS:%=--netlist %) \
+	    --netlist netlist/kanboost.spice --netlist netlist/det.spice \
+	    --instance "xmacro clk en vref vout trip vdd 0 kanboost" > $@
+
+# ---- tests -----------------------------------------------------------------
+
+test: netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# ---- main job --------------------------------------------------------------
+
+startup: netlists
+	signoff sim $(CONFIG) startup --corner tt
+	$(PYTHON) benches/plot_startup.py build/signoff/kanboost doc/startup_tt.png
+
+stage-stress: netlists
+	$(PYTHON) benches/stage_stress.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# stage_stress.py        single-stage oxide stress test at every corner
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import rawfile  # noqa: E402
+import stress  # noqa: E402
+
+LIMIT = 1.10
+CELLS = ("ckdrv", "dbl", "stage")
+DECK = ROOT / "benches" / "stage_stress.sp"
+LIMITS = ROOT / "signoff" / "kanboost.limits.toml"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def header(corner):
+    folder = MODELS / "models"
+    lines = [f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}",
+             f".lib {folder}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+             f".lib {folder}/cornerRES.lib res_{corner.get('res', 'typ')}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def cell_text(name):
+    text = (ROOT / "build" / "netlist" / f"{name}.spice").read_text()
+    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
+    return re.sub(r"(?m)^\.end\s*$", "", text)
+
+
+def run(corner):
+    folder = ROOT / "build" / "stage_stress" / corner["name"]
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    init = (MODELS / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    # The deck's own model and supply cards are for running it by hand.
+    title, body = DECK.read_text().split("\n", 1)
+    body = re.sub(r"(?mi)^\.(lib\s|param vdd=).*$", "", body)
+    cells = "\n".join(cell_text(name) for name in CELLS)
+    deck = f"{title}\n{header(corner)}{cells}\n{body}"
+    (folder / "stage_stress.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "stage_stress.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment, timeout=1800)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)|timestep too small|aborted", text):
+        raise stress.StressError(f"{corner['name']}: ngspice failed, see {folder / 'run.log'}")
+
+    found = stress.devices([deck], "xdut")
+    plots = [stress.window(plot, 20e-9, plot["time"][-1]) for plot in rawfile.read(folder / "stage.raw")]
+    table = {device.path: stress.peaks(device, plots) for device in found}
+    return corner, float(corner["vdd"]), table, found
+
+
+def main():
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        results = list(pool.map(run, corners))
+
+    failed = []
+    for corner, vdd, table, found in results:
+        for device in found:
+            figures = table[device.path]
+            keys = ("vgs", "vgd", "vgw") if device.pmos else ("vgs", "vgd")
+            ratios = {key: figures[key] / vdd for key in keys}
+            print(f"{corner['name']:<5} {device.path:<12} " + "  ".join(f"{key} {value:6.3f}" for key, value in ratios.items()))
+            failed += [f"{corner['name']} {device.path} {key} {value:.3f}" for key, value in ratios.items() if value > LIMIT]
+    if failed:
+        print(f"stage stress: FAIL, above {LIMIT} VDD: " + ", ".join(failed))
+        return 1
+    print(f"stage stress: pass, every device of the stage at most {LIMIT} VDD at every corner")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (stress.StressError, rawfile.RawError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"stage stress: error: {error}")
+        sys.exit(2)

@@ -1,0 +1,66 @@
+kanboost start-up from rest, 50 pF at 5 uA then unloaded
+* ----------------------------------------------------------------------------
+* startup.sp             enable to steady state, trip and oxide stress
+* ----------------------------------------------------------------------------
+
+.include ../netlist/kanboost.spice
+.include ../netlist/det.spice
+.include ../build/save/macro.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+
+.param vdd=1.2
+
+* ---- supply and bench sources ----------------------------------------------
+* The supply ramps up first and the clock starts at 4 us. EN rises at 20 us,
+* after 64 clock cycles at rest, and every run then lasts 320 cycles.
+Vdd    vdd     0 pwl(0 0 2u {vdd})
+Vclk   clk_src 0 pulse(0 {vdd} 4u 1n 1n 124n 250n)
+Rclk   clk_src clk 100
+Ven    en_src  0 pwl(0 0 20u 0 20.002u {vdd})
+Ren    en_src  en 1k
+Vref   ref_src 0 0.6
+Rref   ref_src vref 10k
+Cref   vref    0 2p
+
+* ---- macro and load --------------------------------------------------------
+xmacro clk en vref vout trip vdd 0 kanboost
+Cload  vout 0 50p
+Iload  vout 0 dc 5u
+Ctrip  trip 0 5f
+
+.save v(vdd) v(clk) v(en) v(vout) v(trip) i(vdd)
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* ---- 5 uA run --------------------------------------------------------------
+tran 1n 100u 0 4n
+let vhalf = v(vdd)[length(time) - 1] / 2
+meas tran t_enable when v(en)=$&vhalf rise=1
+meas tran t_trip when v(trip)=$&vhalf rise=1
+meas tran v_rest avg v(vout) from=15u to=20u
+meas tran v_final avg v(vout) from=95u to=100u
+let v10 = v_rest + 0.1 * (v_final - v_rest)
+let v90 = v_rest + 0.9 * (v_final - v_rest)
+meas tran t10 when v(vout)=$&v10 rise=1
+meas tran t90 when v(vout)=$&v90 rise=1
+let trip_cycles = (t_trip - t_enable) * 4e6
+let rise_us = (t90 - t10) * 1e6
+echo "rest_vout_v = $&v_rest"
+echo "loaded_final_v = $&v_final"
+echo "rise_us = $&rise_us"
+echo "trip_cycles = $&trip_cycles"
+write startup_loaded.raw
+
+* ---- unloaded run ----------------------------------------------------------
+alter iload dc=0
+tran 1n 100u 0 4n
+meas tran v_open avg v(vout) from=95u to=100u
+echo "unloaded_final_v = $&v_open"
+write startup_unloaded.raw
+.endc
+
+.end

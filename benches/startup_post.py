@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# startup_post.py        stress figures of the start-up runs
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rawfile  # noqa: E402
+import stress  # noqa: E402
+
+STAGES = [f"xmacro.xst{number}" for number in range(1, 5)]
+
+# Stress counts from the end of the supply ramp, so the rest state before EN
+# is judged as well.
+START = 4e-6
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    arguments = ["--netlist", str(folder / "run.sp"), "--netlist", str(folder / "cells.spice"), "--top", "xmacro",
+                 "--raw", str(folder / "startup_loaded.raw"), "--raw", str(folder / "startup_unloaded.raw"),
+                 "--vdd", os.environ["SIGNOFF_VDD"], "--start", str(START), "--scope", "xmacro.xdbl"]
+    for stage in STAGES:
+        arguments += ["--scope", stage, "--stage", stage]
+    arguments += ["--gate-line", "xmacro.gpa", "ga", "--gate-line", "xmacro.gpb", "gb"]
+    return stress.main(arguments)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (stress.StressError, rawfile.RawError, OSError, KeyError) as error:
+        print(f"startup_post: error: {error}", file=sys.stderr)
+        sys.exit(1)

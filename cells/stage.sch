@@ -1,0 +1,176 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------
+* stage.sch  two-branch PMOS pump stage on cap_cmim
+* ----------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ports} -420 -720 0 0 0.4 0.4 {}
+T {Branch A} -60 -560 0 0 0.4 0.4 {}
+T {Branch B} -60 -260 0 0 0.4 0.4 {}
+T {Estimated wire and well loads} -60 60 0 0 0.4 0.4 {}
+C {ipin.sym} -380 -660 0 0 {name=p1 lab=IN}
+C {opin.sym} -320 -630 0 0 {name=p2 lab=OUT}
+C {ipin.sym} -380 -600 0 0 {name=p3 lab=CKA}
+C {ipin.sym} -380 -570 0 0 {name=p4 lab=CKB}
+C {ipin.sym} -380 -540 0 0 {name=p5 lab=GPA}
+C {ipin.sym} -380 -510 0 0 {name=p6 lab=GPB}
+C {iopin.sym} -380 -480 0 0 {name=p7 lab=VSS}
+
+C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C3A model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -430 1 0 {name=l1 sig_type=std_logic lab=A}
+C {lab_pin.sym} 0 -370 3 0 {name=l2 sig_type=std_logic lab=CKA}
+T {12 pF keeps the droop I/(2 f Cp)
+low enough for the off M5B} -60 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C1A model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -430 1 0 {name=l3 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 200 -370 3 0 {name=l4 sig_type=std_logic lab=GPA}
+T {about 1.5 times the GA load
+for a gate swing near 1.45 V} 150 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M1A l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 1 0 {name=l5 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 420 -370 3 0 {name=l6 sig_type=std_logic lab=A}
+C {lab_pin.sym} 380 -400 0 0 {name=l7 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 420 -400 2 0 {name=l8 sig_type=std_logic lab=WA}
+T {wide for settling A within
+the half period at slow} 350 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M3A l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 1 0 {name=l9 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 -370 3 0 {name=l10 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 580 -400 0 0 {name=l11 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 620 -400 2 0 {name=l12 sig_type=std_logic lab=OUT}
+T {short and strong so GA settles
+in the gap and tracks A rising} 550 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M5A l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -430 1 0 {name=l13 sig_type=std_logic lab=A}
+C {lab_pin.sym} 820 -370 3 0 {name=l14 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 780 -400 0 0 {name=l15 sig_type=std_logic lab=B}
+C {lab_pin.sym} 820 -400 2 0 {name=l16 sig_type=std_logic lab=OUT}
+T {about 1 kOhm at a full VDD
+of drive at slow} 750 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=Mb1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 1 0 {name=l17 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1020 -370 3 0 {name=l18 sig_type=std_logic lab=WA}
+C {lab_pin.sym} 980 -400 0 0 {name=l19 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 1020 -400 2 0 {name=l20 sig_type=std_logic lab=WA}
+T {small, drives only
+the WA well} 950 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Mb2A l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 1 0 {name=l21 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1220 -370 3 0 {name=l22 sig_type=std_logic lab=WA}
+C {lab_pin.sym} 1180 -400 0 0 {name=l23 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1220 -400 2 0 {name=l24 sig_type=std_logic lab=WA}
+T {small, lifts the WA well
+with A on the pump edge} 1150 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 0 -100 0 0 {name=C3B model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -130 1 0 {name=l25 sig_type=std_logic lab=B}
+C {lab_pin.sym} 0 -70 3 0 {name=l26 sig_type=std_logic lab=CKB}
+T {as C3A} -60 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=C1B model=cap_cmim w=4.3u l=4.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -130 1 0 {name=l27 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 200 -70 3 0 {name=l28 sig_type=std_logic lab=GPB}
+T {as C1A} 150 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M1B l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -130 1 0 {name=l29 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 420 -70 3 0 {name=l30 sig_type=std_logic lab=B}
+C {lab_pin.sym} 380 -100 0 0 {name=l31 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 420 -100 2 0 {name=l32 sig_type=std_logic lab=WB}
+T {as M1A} 350 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M3B l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -130 1 0 {name=l33 sig_type=std_logic lab=B}
+C {lab_pin.sym} 620 -70 3 0 {name=l34 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 580 -100 0 0 {name=l35 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 620 -100 2 0 {name=l36 sig_type=std_logic lab=OUT}
+T {as M3A} 550 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M5B l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 1 0 {name=l37 sig_type=std_logic lab=B}
+C {lab_pin.sym} 820 -70 3 0 {name=l38 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 780 -100 0 0 {name=l39 sig_type=std_logic lab=A}
+C {lab_pin.sym} 820 -100 2 0 {name=l40 sig_type=std_logic lab=OUT}
+T {as M5A} 750 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=Mb1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 1 0 {name=l41 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1020 -70 3 0 {name=l42 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 980 -100 0 0 {name=l43 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1020 -100 2 0 {name=l44 sig_type=std_logic lab=WB}
+T {as Mb1A} 950 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=Mb2B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 1 0 {name=l45 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1220 -70 3 0 {name=l46 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1180 -100 0 0 {name=l47 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1220 -100 2 0 {name=l48 sig_type=std_logic lab=WB}
+T {as Mb2A} 1150 -40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 0 200 0 0 {name=CKA1 model=cparasitic C=66f spiceprefix=X}
+C {lab_pin.sym} 0 170 1 0 {name=l49 sig_type=std_logic lab=CKA}
+C {lab_pin.sym} 0 230 3 0 {name=l50 sig_type=std_logic lab=VSS}
+T {C3A bottom plate, 8000 um2
+at 0.007 fF/um2, and 100 um
+of feed at 0.1 fF/um} -60 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 200 0 0 {name=CA1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 170 1 0 {name=l51 sig_type=std_logic lab=A}
+C {lab_pin.sym} 200 230 3 0 {name=l52 sig_type=std_logic lab=VSS}
+T {top plate strap and 300 um
+to the switches at 0.1 fF/um} 150 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=CWA1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 400 170 1 0 {name=l53 sig_type=std_logic lab=WA}
+C {lab_pin.sym} 400 230 3 0 {name=l54 sig_type=std_logic lab=VSS}
+T {n-well of M1A, Mb1A, Mb2A,
+50 um2 at 0.1 fF/um2 and
+30 um edge at 0.5 fF/um} 350 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CGA1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 600 170 1 0 {name=l55 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 600 230 3 0 {name=l56 sig_type=std_logic lab=VSS}
+T {40 um at 0.1 fF/um} 550 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CPA1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 170 1 0 {name=l57 sig_type=std_logic lab=GPA}
+C {lab_pin.sym} 800 230 3 0 {name=l58 sig_type=std_logic lab=VSS}
+T {30 um at 0.1 fF/um with
+the C1A bottom plate} 750 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=COW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1000 170 1 0 {name=l59 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1000 230 3 0 {name=l60 sig_type=std_logic lab=VSS}
+T {n-well of M3, M5, 100 um2
+at 0.1 fF/um2 and 40 um
+edge at 0.5 fF/um} 950 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=COR1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 170 1 0 {name=l61 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1200 230 3 0 {name=l62 sig_type=std_logic lab=VSS}
+T {100 um at 0.1 fF/um} 1150 250 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 0 450 0 0 {name=CKB1 model=cparasitic C=66f spiceprefix=X}
+C {lab_pin.sym} 0 420 1 0 {name=l63 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 0 480 3 0 {name=l64 sig_type=std_logic lab=VSS}
+T {as CKA1} -60 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 450 0 0 {name=CB1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 420 1 0 {name=l65 sig_type=std_logic lab=B}
+C {lab_pin.sym} 200 480 3 0 {name=l66 sig_type=std_logic lab=VSS}
+T {as CA1} 150 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 450 0 0 {name=CWB1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 400 420 1 0 {name=l67 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 400 480 3 0 {name=l68 sig_type=std_logic lab=VSS}
+T {as CWA1} 350 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 450 0 0 {name=CGB1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 600 420 1 0 {name=l69 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 600 480 3 0 {name=l70 sig_type=std_logic lab=VSS}
+T {as CGA1} 550 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 450 0 0 {name=CPB1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 420 1 0 {name=l71 sig_type=std_logic lab=GPB}
+C {lab_pin.sym} 800 480 3 0 {name=l72 sig_type=std_logic lab=VSS}
+T {as CPA1} 750 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 450 0 0 {name=CIN1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 420 1 0 {name=l73 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1000 480 3 0 {name=l74 sig_type=std_logic lab=VSS}
+T {100 um at 0.1 fF/um} 950 500 0 0 0.2 0.2 {}
+
+T {Output hold} -60 560 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CH model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 670 1 0 {name=l75 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 0 730 3 0 {name=l76 sig_type=std_logic lab=IN}
+T {holds OUT - IN while both
+pump nodes are high and both
+output switches are off} -60 760 0 0 0.2 0.2 {}
