@@ -29,7 +29,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=C1A model=cap_cmim w=4.3u l=4.3u m
 C {lab_pin.sym} 200 -430 1 0 {name=l3 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 200 -370 3 0 {name=l4 sig_type=std_logic lab=GPA}
 T {about 1.5 times the GA load
-for a gate swing near 1.45 V} 150 -340 0 0 0.2 0.2 {}
+for a gate swing near 1.5 V} 150 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=M1A l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 1 0 {name=l5 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 420 -370 3 0 {name=l6 sig_type=std_logic lab=A}
@@ -162,15 +162,18 @@ C {sg13g2_pr/cap_cpara.sym} 800 450 0 0 {name=CPB1 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 800 420 1 0 {name=l71 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 800 480 3 0 {name=l72 sig_type=std_logic lab=VSS}
 T {as CPA1} 750 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 450 0 0 {name=CIN1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 450 0 0 {name=CIN1 model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 1000 420 1 0 {name=l73 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1000 480 3 0 {name=l74 sig_type=std_logic lab=VSS}
-T {100 um at 0.1 fF/um} 950 500 0 0 0.2 0.2 {}
+T {100 um at 0.1 fF/um and
+the CH bottom plate} 950 500 0 0 0.2 0.2 {}
 
 T {Output hold} -60 560 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CH model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 1 0 {name=l75 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 730 3 0 {name=l76 sig_type=std_logic lab=IN}
-T {holds OUT - IN while both
-pump nodes are high and both
-output switches are off} -60 760 0 0 0.2 0.2 {}
+T {0.5 pF holds OUT - IN while both
+pump nodes are high and both output
+switches are off, since coupled charge
+on a floating OUT takes the M3 gate to
+well stress past the specification's limit} -60 760 0 0 0.2 0.2 {}
