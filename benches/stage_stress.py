@@ -18,7 +18,8 @@ import rawfile  # noqa: E402
 import stress  # noqa: E402
 
 LIMIT = 1.10
-CELLS = ("ckdrv", "dbl", "stage")
+CELLS = ("ckdrv", "dbl", "stage", "divider", "comp")
+JUDGED = "xmacro.xst2"
 DECK = ROOT / "benches" / "stage_stress.sp"
 LIMITS = ROOT / "signoff" / "kanboost.limits.toml"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -40,6 +41,15 @@ def cell_text(name):
     return re.sub(r"(?m)^\.end\s*$", "", text)
 
 
+def inline(path):
+    """The deck with its .include files read in, as ngspice would read them."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"(?i)\.include\s+(\S+)", line)
+        lines += inline((path.parent / match[1]).resolve()).split("\n") if match else [line]
+    return "\n".join(lines)
+
+
 def run(corner):
     folder = ROOT / "build" / "stage_stress" / corner["name"]
     shutil.rmtree(folder, ignore_errors=True)
@@ -47,8 +57,8 @@ def run(corner):
     init = (MODELS / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     # The deck's own model and supply cards are for running it by hand.
-    title, body = DECK.read_text().split("\n", 1)
-    body = re.sub(r"(?mi)^\.(lib\s|param vdd=).*$", "", body)
+    title, body = inline(DECK).split("\n", 1)
+    body = re.sub(r"(?mi)^\.(lib\s|param vdd=|end\s*$).*$", "", body) + "\n.end\n"
     cells = "\n".join(cell_text(name) for name in CELLS)
     deck = f"{title}\n{header(corner)}{cells}\n{body}"
     (folder / "stage_stress.sp").write_text(deck)
@@ -60,7 +70,7 @@ def run(corner):
     if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)|timestep too small|aborted", text):
         raise stress.StressError(f"{corner['name']}: ngspice failed, see {folder / 'run.log'}")
 
-    found = stress.devices([deck], "xdut")
+    found = [device for device in stress.devices([deck], "xmacro") if device.path.startswith(JUDGED + ".")]
     plots = [stress.window(plot, 20e-9, plot["time"][-1]) for plot in rawfile.read(folder / "stage.raw")]
     table = {device.path: stress.peaks(device, plots) for device in found}
     return corner, float(corner["vdd"]), table, found
@@ -77,7 +87,7 @@ def main():
             figures = table[device.path]
             keys = ("vgs", "vgd", "vgw") if device.pmos else ("vgs", "vgd")
             ratios = {key: figures[key] / vdd for key in keys}
-            print(f"{corner['name']:<5} {device.path:<12} " + "  ".join(f"{key} {value:6.3f}" for key, value in ratios.items()))
+            print(f"{corner['name']:<5} {device.path:<20} " + "  ".join(f"{key} {value:6.3f}" for key, value in ratios.items()))
             failed += [f"{corner['name']} {device.path} {key} {value:.3f}" for key, value in ratios.items() if value > LIMIT]
     if failed:
         print(f"stage stress: FAIL, above {LIMIT} VDD: " + ", ".join(failed))

@@ -27,17 +27,25 @@ Cref   vref    0 2p
 * ---- macro and load --------------------------------------------------------
 xmacro clk en vref vout trip vdd 0 kanboost
 Cload  vout 0 50p
-Iload  vout 0 dc 5u
 Ctrip  trip 0 5f
 
+* The 5 uA sink has the compliance of a real current source: it fades out
+* below about 0.2 V instead of pulling the resting output negative.
+Vload  load_on 0 1
+Bload  vout 0 i=5u*v(load_on)*(1-exp(-max(v(vout),0)/0.05))
+
 .save v(vdd) v(clk) v(en) v(vout) v(trip) i(vdd)
-.option method=gear reltol=1e-4
+* Trapezoidal integration rang point to point on the logic nodes of ckdrv,
+* and gear at the default reltol stopped now and then with timestep too
+* small, so gear runs at reltol 1e-4. Every node carries 1 fF of wiring to ground
+* (cshunt), and a time point may take 100 iterations.
+.option method=gear reltol=1e-4 cshunt=1e-15 itl4=100
 
 .control
 set num_threads=1
 
 * ---- 5 uA run --------------------------------------------------------------
-tran 1n 100u 0 4n
+tran 1n 100u 0 10n
 let vhalf = v(vdd)[length(time) - 1] / 2
 meas tran t_enable when v(en)=$&vhalf rise=1
 meas tran t_trip when v(trip)=$&vhalf rise=1
@@ -56,8 +64,8 @@ echo "trip_cycles = $&trip_cycles"
 write startup_loaded.raw
 
 * ---- unloaded run ----------------------------------------------------------
-alter iload dc=0
-tran 1n 100u 0 4n
+alter vload dc=0
+tran 1n 100u 0 10n
 meas tran v_open avg v(vout) from=95u to=100u
 echo "unloaded_final_v = $&v_open"
 write startup_unloaded.raw
