@@ -18,6 +18,9 @@ import rawfile  # noqa: E402
 import stress  # noqa: E402
 
 LIMIT = 1.10
+
+# The preset start settles in about 40 cycles, so the last 20 of 60 are judged.
+JUDGED_FROM = 10e-6
 CELLS = ("ckdrv", "dbl", "stage", "divider", "comp")
 JUDGED = "xmacro.xst2"
 DECK = ROOT / "benches" / "stage_stress.sp"
@@ -71,7 +74,7 @@ def run(corner):
         raise stress.StressError(f"{corner['name']}: ngspice failed, see {folder / 'run.log'}")
 
     found = [device for device in stress.devices([deck], "xmacro") if device.path.startswith(JUDGED + ".")]
-    plots = [stress.window(plot, 20e-9, plot["time"][-1]) for plot in rawfile.read(folder / "stage.raw")]
+    plots = [stress.window(plot, JUDGED_FROM, plot["time"][-1]) for plot in rawfile.read(folder / "stage.raw")]
     table = {device.path: stress.peaks(device, plots) for device in found}
     return corner, float(corner["vdd"]), table, found
 

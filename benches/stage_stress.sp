@@ -1,6 +1,6 @@
 kanboost single-stage stress, stage 2 between its real neighbours
 * ----------------------------------------------------------------------------
-* stage_stress.sp        one stage judged, real clocks, 40 cycles
+* stage_stress.sp        one stage judged, real clocks, 60 cycles
 * ----------------------------------------------------------------------------
 
 .include steady.spice
@@ -20,7 +20,7 @@ Bload  vout 0 i=5u*(1-exp(-max(v(vout),0)/0.05))
 
 .control
 set num_threads=1
-tran 1n 10u 0 10n
+tran 1n 15u 0 10n
 write stage.raw
 .endc
 

@@ -13,12 +13,12 @@ kanboost start-up from rest, 50 pF at 5 uA then unloaded
 .param vdd=1.2
 
 * ---- supply and bench sources ----------------------------------------------
-* The supply ramps up first and the clock starts at 4 us. EN rises at 20 us,
-* after 64 clock cycles at rest, and every run then lasts 320 cycles.
+* The supply ramps up first and the clock starts at 3 us. EN rises at 6 us,
+* after 12 clock cycles at rest, and every run then lasts 320 cycles.
 Vdd    vdd     0 pwl(0 0 2u {vdd})
-Vclk   clk_src 0 pulse(0 {vdd} 4u 1n 1n 124n 250n)
+Vclk   clk_src 0 pulse(0 {vdd} 3u 1n 1n 124n 250n)
 Rclk   clk_src clk 100
-Ven    en_src  0 pwl(0 0 20u 0 20.002u {vdd})
+Ven    en_src  0 pwl(0 0 6u 0 6.002u {vdd})
 Ren    en_src  en 1k
 Vref   ref_src 0 0.6
 Rref   ref_src vref 10k
@@ -37,24 +37,28 @@ Bload  vout 0 i=5u*v(load_on)*(1-exp(-max(v(vout),0)/0.05))
 .save v(vdd) v(clk) v(en) v(vout) v(trip) i(vdd)
 * Trapezoidal integration rang point to point on the logic nodes of ckdrv,
 * and gear at the default reltol stopped now and then with timestep too
-* small, so gear runs at reltol 1e-4. Every node carries 1 fF of wiring to ground
-* (cshunt), and a time point may take 100 iterations.
-.option method=gear reltol=1e-4 cshunt=1e-15 itl4=100
+* small, so gear runs at reltol 1e-4. Every node carries 1 fF of wiring and
+* 10 GOhm of leakage to ground (cshunt, rshunt), and a time point may take
+* 100 iterations. Without the leakage the preset operating point of the
+* steady benches did not converge at the slow corner. The truncation error
+* tolerance is relaxed (trtol 20), which took 30% fewer time points and moved
+* the pump nodes by 1 mV in a 3 us trial.
+.option method=gear reltol=1e-4 cshunt=1e-15 rshunt=1e10 itl4=100 trtol=20
 
 .control
 set num_threads=1
 
 * ---- 5 uA run --------------------------------------------------------------
-tran 1n 100u 0 10n
+tran 1n 86u 0 10n
 let vhalf = v(vdd)[length(time) - 1] / 2
 meas tran t_enable when v(en)=$&vhalf rise=1
-meas tran t_trip when v(trip)=$&vhalf rise=1
-meas tran v_rest avg v(vout) from=15u to=20u
-meas tran v_final avg v(vout) from=95u to=100u
+meas tran t_trip when v(trip)=$&vhalf rise=1 td=6u
+meas tran v_rest avg v(vout) from=4.5u to=6u
+meas tran v_final avg v(vout) from=81u to=86u
 let v10 = v_rest + 0.1 * (v_final - v_rest)
 let v90 = v_rest + 0.9 * (v_final - v_rest)
-meas tran t10 when v(vout)=$&v10 rise=1
-meas tran t90 when v(vout)=$&v90 rise=1
+meas tran t10 when v(vout)=$&v10 rise=1 td=6u
+meas tran t90 when v(vout)=$&v90 rise=1 td=6u
 let trip_cycles = (t_trip - t_enable) * 4e6
 let rise_us = (t90 - t10) * 1e6
 echo "rest_vout_v = $&v_rest"
@@ -65,8 +69,8 @@ write startup_loaded.raw
 
 * ---- unloaded run ----------------------------------------------------------
 alter vload dc=0
-tran 1n 100u 0 10n
-meas tran v_open avg v(vout) from=95u to=100u
+tran 1n 86u 0 10n
+meas tran v_open avg v(vout) from=81u to=86u
 echo "unloaded_final_v = $&v_open"
 write startup_unloaded.raw
 .endc

@@ -15,7 +15,7 @@ STAGES = [f"xmacro.xst{number}" for number in range(1, 5)]
 
 # Stress counts from the end of the supply ramp, so the rest state before EN
 # is judged as well.
-START = 4e-6
+START = 2e-6
 
 
 def main():

@@ -1,0 +1,75 @@
+# kanboost
+
+kanboost is a four-stage charge pump hard macro on IHP SG13G2. From one 1.2 V
+rail it holds at least 3.8 V at 5 uA with thin-oxide sg13_lv devices only, and
+no gate oxide sees more than 1.1 times the supply. Every pump stage is built
+from PMOS switches on cap_cmim. The input switch of each branch is driven by a
+0 to 2VDD gate clock from a cross-coupled doubler, and its gate-restore switch
+has its gate on the stage input, so the gate's low level is referred to IN. A
+soft start counted in clock cycles ramps the pump clocks after enable. An
+rhigh divider and a two-stage comparator raise TRIP when the output passes
+3.6 V.
+
+## 1. Block diagram
+
+```
+CLK ─┐  ┌───────┐ CKA, CKB (soft-started)  ┌────────┐  ┌────────┐  ┌────────┐  ┌────────┐
+EN ──┴─►│ ckdrv │─────────────────────────►│ stage1 │─►│ stage2 │─►│ stage3 │─►│ stage4 │──┬─► VOUT
+        │       │ CKDA, CKDB, PDA, PDB     └────────┘  └────────┘  └────────┘  └────────┘  │
+        └───────┘──────────►┌─────┐  GPA, GPB (0 to 2VDD) to every stage                  │
+                            │ dbl │                                                      │
+                            └─────┘                           ┌──────┐  tap  ┌─────────┐  │
+VREF ────────────────────────────────────────────────────────►│ comp │◄──────│ divider │◄─┘
+                                                              └──┬───┘       └─────────┘
+                                                          TRIP ◄─┘
+```
+
+The leaf cells are xschem schematics in `cells/`. ckdrv and dbl are typed out
+by `cells/clock_cells.py` and say so in their banners. The levels above them
+(`netlist/det.spice`, `netlist/kanboost.spice`) are hand-written SPICE. The
+plan as built is in `doc/architecture.rst`.
+
+## 2. Results
+
+The table below gives every locked row of the specification. Each figure is
+from the schematic view (leaf schematics with the kit's junction estimates
+and estimated wire loads) and names the run that made it.
+
+RESULTS_TABLE
+
+Rows still open, with their best figures and reasons, are listed in
+`signoff/pending`, which the sign-off run prints.
+
+## 3. Commands
+
+The main job runs the whole macro from enable at typical, prints its figures
+and writes a plot of VOUT and TRIP to `doc/startup_tt.png`:
+
+```
+make startup
+```
+
+The tests, which `.ci/run` calls, run the pytest tests of the measurement
+code and then the sign-off run of the whole configuration:
+
+```
+make test
+```
+
+## 4. Tools
+
+The project needs ngspice 45, xschem, the IHP SG13G2 kit under `PDK_ROOT`,
+GNU make and patch, Python 3.11 with numpy, pytest and matplotlib
+(`requirements.txt`), and `signoff`, the project's sign-off command. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
+
+## 5. Simulation settings
+
+Every macro bench runs gear integration at reltol 1e-4, with 1 fF of wiring
+and 10 GOhm of leakage on every node (ngspice's cshunt and rshunt) and up to
+100 iterations a time point. Trapezoidal integration rang on the logic nodes
+of ckdrv, and gear at the default reltol stopped now and then with timestep
+too small. The 5 uA load is a current sink with the compliance of a real
+one, so it fades out below about 0.2 V instead of pulling the resting output
+negative.
