@@ -2,14 +2,14 @@
 # Makefile               netlists, benches and tests of kanboost
 # ----------------------------------------------------------------------------
 
-export PDK      ?= ihp-sg13g2
+export PDK      := ihp-sg13g2
 PYTHON          ?= python3
 CONFIG          := signoff/kanboost.toml
 CELLS           := ckdrv dbl stage divider comp
 XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS        := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test pytest signoff startup stage-stress clean
+.PHONY: all netlists test pytest signoff startup stage-stress case-en-before-clk case-clock-pause clean
 
 all: netlists
 
@@ -44,10 +44,27 @@ signoff: netlists
 
 startup: netlists
 	signoff sim $(CONFIG) startup --corner tt
-	$(PYTHON) benches/plot_startup.py build/signoff/kanboost doc/startup_tt.png
+	$(PYTHON) benches/plot_startup.py build/signoff/kanboost.sim.startup doc/startup_tt.png
 
 stage-stress: netlists
 	$(PYTHON) benches/stage_stress.py
+
+# ---- review cases ----------------------------------------------------------
+# Plain ngspice runs of single cases from the design review, outside CI.
+
+build/netlist/%.sub.spice: build/netlist/%.spice
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $< > $@
+
+build/spiceinit/.spiceinit:
+	@mkdir -p build/spiceinit
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $@
+	echo "set num_threads=1" >> $@
+
+case-en-before-clk: build/netlist/ckdrv.sub.spice build/netlist/dbl.sub.spice build/spiceinit/.spiceinit
+	cd benches && SPICE_USERINIT_DIR=../build/spiceinit ngspice -b en_before_clk.sp | grep -E "^(ramp_at_clock|cka_peak_v)"
+
+case-clock-pause: build/netlist/ckdrv.sub.spice build/netlist/dbl.sub.spice build/spiceinit/.spiceinit
+	cd benches && SPICE_USERINIT_DIR=../build/spiceinit ngspice -b clock_pause.sp | grep -E "^(ramp_at_clock|cka_peak_v)"
 
 clean:
 	rm -rf build

@@ -18,3 +18,69 @@ the gate-to-well voltage of M3 (gate on IN, well on OUT) reached 1.110 VDD at
 typical, unloaded, in a four-stage bench of the stage alone with clocks from
 PWL sources (schematic, tt). A 0.5 pF cap_cmim (CH) from OUT to IN in every
 stage holds the node, and the same bench then peaks at 1.017 VDD.
+
+2. Doubler node pushed below ground at the first edge after a rest
+------------------------------------------------------------------
+
+The first cut parked the phases with CKDA and CKDB high. Over a long rest
+the doubler nodes CKP and CKPB and the auxiliary nodes leak down from their
+driven levels (0.64 V and 0.48 V in the operating point of a ckdrv and dbl
+bench at typical), and the first falling CKD edge then pushes them about
+VDD lower, below ground. The precharge NMOS saw 1.97 VDD gate to drain and
+the GP output PMOS 1.36 VDD gate to source (ckdrv and dbl bench, tt, schematic).
+The phases now park with CKD low and PD high, sequenced so that CKD falls
+before PD rises and PD falls before CKD rises, and the auxiliary doubler's
+clocks are held low while parked (PDA and PDB both high). Every node of dbl
+therefore only rises at the first edge after a rest.
+
+3. Soft-start ramp too steep on a strong header
+-----------------------------------------------
+
+A gate ramp that moves a fixed fraction per cycle on a 60 um header changes
+the CKA amplitude over only about 0.15 V of gate voltage, so the amplitude
+went from 10% to 90% in about 5 cycles (header characterisation, tt,
+schematic). The ramp now drives a small 8 um header, which spreads the
+amplitude over about 60 cycles, and a 120 um bypass header closes once the
+ramp is near VSS. The cost is about 58 cycles after EN before the amplitude
+starts to rise.
+
+4. Doubler capacitor too small for the gate-clock load
+------------------------------------------------------
+
+GP swings 2VDD, so its droop is about (2 C_GP + C_par)/C_D times VDD. The
+planned 7.5 pF per side gives about 0.1 VDD by hand. Each side now has
+15 pF, and the droop is 0.045 VDD at typical (ckdrv and dbl bench, tt,
+schematic).
+
+5. Resting output pulled negative by an ideal load
+--------------------------------------------------
+
+An ideal 5 uA source on VOUT pulled the resting output to -1.96 V before EN,
+because the pump had not started and nothing else held the node (startup
+trial, tt, schematic). The load is now a sink with the compliance of a real
+current source, which fades out below about 0.2 V.
+
+6. Steady-state presets lost with uic
+-------------------------------------
+
+With uic, each capacitor starts at the difference of its preset nodes, and
+cap_cmim has an inner node between its series resistor and its plate that
+no preset reaches. The stage nodes therefore came up far from their presets
+(stage 4's A at 1.69 V instead of 4.58 V) and VOUT fell by 0.8 V before it
+recovered (steady_loaded trial, tt, schematic). The steady benches now hold
+the presets through the operating point instead. That operating point did
+not converge at the slow corner until every node got 10 GOhm of leakage to
+ground (rshunt).
+
+7. Timestep too small on the logic nodes of ckdrv
+-------------------------------------------------
+
+Whole-macro runs stopped with timestep too small at input-buffer and latch
+nodes of ckdrv, at varying times 5 to 8 ns after a clock edge. Trapezoidal
+integration rang point to point on those nodes, damped (xmu 0.4) or not,
+with the sparse and the KLU solver, and gear at the default reltol failed
+too.
+Gear at reltol 1e-4 with 1 fF on every node (cshunt) and up to 100
+iterations a time point ran clean, at about three times the run time of gear
+at the default reltol in these trials. A relaxed truncation tolerance (trtol 20) recovers 30%
+of the time points.
