@@ -42,8 +42,10 @@ Bload  vout 0 i=5u*v(load_on)*(1-exp(-max(v(vout),0)/0.05))
 * 100 iterations. Without the leakage the preset operating point of the
 * steady benches did not converge at the slow corner. The truncation error
 * tolerance is relaxed (trtol 20), which took 30% fewer time points and moved
-* the pump nodes by 1 mV in a 3 us trial.
-.option method=gear reltol=1e-4 cshunt=1e-15 rshunt=1e10 itl4=100 trtol=20
+* the pump nodes by 1 mV in a 3 us trial. At the default abstol a run still
+* stopped on the EN input node, whose only currents are gate currents, so
+* abstol is 100 pA.
+.option method=gear reltol=1e-4 abstol=1e-10 cshunt=1e-15 rshunt=1e10 itl4=100 trtol=20
 
 .control
 set num_threads=1

@@ -44,4 +44,4 @@ Ctrip  trip 0 5f
 
 .save v(vdd) v(vout) v(trip) i(vdd)
 * Integration settings as in startup.sp
-.option method=gear reltol=1e-4 cshunt=1e-15 rshunt=1e10 itl4=100 trtol=20
+.option method=gear reltol=1e-4 abstol=1e-10 cshunt=1e-15 rshunt=1e10 itl4=100 trtol=20

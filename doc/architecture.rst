@@ -189,3 +189,31 @@ stage stress      stage 2 judged inside the pump with the real ckdrv and
 
 The 5 uA load is a current sink with the compliance of a real one: it fades
 out below about 0.2 V instead of pulling the resting output negative.
+
+6. Departures from the specification's wording
+----------------------------------------------
+
+The specification's rows are kept whole. Three phrases of its description
+are met differently, because taken word for word they fail a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phrase
+     - taken literally
+     - here
+   * - n-well tied to its stage's output node
+     - a conducting input switch has its gate about VDD + \|Vtp\| below a
+       well on OUT, so gate-to-well reaches about 1.5 VDD
+     - M3 and M5 have their wells on OUT; M1's well is tied to IN while it
+       conducts and to A while A is high (Mb1, Mb2)
+   * - CKP, CKPB swing from VDD to 2VDD (as the gate drive)
+     - a coupled swing of VDD limits each stage to about VDD - \|Vtp\|,
+       about 77% of 5 VDD unloaded at typical
+     - CKP and CKPB stay the doubler nodes; a stacked output stage in dbl
+       makes GPA and GPB swing 0 to 2VDD
+   * - each output switch's gate goes to its stage's IN node
+     - a switch from A to OUT with its gate on IN conducts from OUT back
+       into A in every charge phase
+     - the switch whose gate is on IN is the gate-restore switch M3, as in
+       the gate-oxide overstress paper (section II.A)

@@ -137,4 +137,88 @@ gave the cases below.
 3. Review of the changed architecture
 -------------------------------------
 
-REVIEW3
+The architecture changed in four places after simulation: a hold capacitor
+CH per stage, a soft start counted in clock cycles with a ramp header and a
+bypass header, a parked state with CKD low and PD high, and doubler
+capacitors of 15 pF per side. The changed plan (doc/architecture.rst) was
+read, with the specification alone, by a reviewer who had no part in it and
+who ran only short single-branch checks. The faults shown are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by, result
+   * - C1
+     - The gate swing S of about 1.25 VDD lands across M1 whenever the pump
+       node's low level sits 0.3 to 0.55 V above IN, because M3 then neither
+       restores GA to IN + \|Vtp\| nor ties it to A. A re-enable with charge
+       left in the stages sweeps through that window (1.36 V gate to drain
+       at typical against 1.32 V, single-branch check).
+     - blocker
+     - Size C1 for S of at most 1.05 VDD at cap wcs and confirm M1 still
+       refills A at slow. Not done yet.
+     - listed in signoff/pending (gate_swing_window); the startup bench
+       shows 1.28 VDD on M1 in the first cycles after EN at typical
+   * - C2
+     - The soft start is open loop, and the ramp header's current at a given
+       cycle spreads about 32 times from slow to fast, so no fixed ramp rate
+       keeps kp a + I R1 under 1.1 VDD at fast and still trips within 240
+       cycles at slow.
+     - major
+     - Refer the off-level of each output switch to OUT, or regulate the
+       driver rail from the first stage's gain. Not done yet.
+     - listed in signoff/pending (soft_start_target); stress rows from the
+       startup bench
+   * - C3
+     - A clock stop with EN high leaves the soft start open for about 100 us
+       while the loaded output droops about 0.1 V/us, and the doubler nodes
+       frozen high leak down.
+     - major
+     - A clock-loss detector that forces the parked state and resets the
+       ramp. Not done yet.
+     - make case-clock-pause: ramp back only to 0.26 V after 40 us, CKA
+       resumes at 1.20 V (tt); listed in signoff/pending (clock_pause)
+   * - C4
+     - The stage departs from two sentences of the specification (output
+       switch gate on IN, n-well on the output node) without saying so.
+     - major
+     - The departures and their reasons are now written out in
+       doc/architecture.rst, section 6.
+     - document
+   * - C5
+     - One park delay tap per gate releases CKD before PD on start.
+     - minor
+     - Already as built: CKD is gated by the OR of the two park edges and
+       PD by their AND.
+     - cells/clock_cells.py
+   * - C6
+     - The ramp leak sets a floor of about 0.14 V under the running ramp, so
+       the bypass detector's threshold must sit above it at the largest
+       leak.
+     - minor
+     - Bound the leak over 0 to 85 C and state the threshold. Not done yet.
+     - steady benches reach full amplitude at every corner
+   * - C7
+     - A re-enable while VOUT is still above 3.6 V finds TRIP high at once.
+     - minor
+     - Belongs to the test-mode logic (R5), which latches PASS = 0 when
+       TRIP is high at arming.
+     - not built yet, listed in signoff/pending (logic)
+   * - C8
+     - No bench runs disable and re-enable or a clock stop, and the stage
+       stress test judges stage 2 only, from a preset state.
+     - minor
+     - Review case benches for EN before CLK and a clock pause were added;
+       disable and re-enable is still missing.
+     - listed in signoff/pending (disable_reenable)
+   * - C9
+     - The startup deck's CPU time alone fills the 30-minute aim.
+     - minor
+     - Not fixed; the sign-off run is over the aim.
+     - listed in signoff/pending (ci_time)
+

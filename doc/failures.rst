@@ -84,3 +84,28 @@ Gear at reltol 1e-4 with 1 fF on every node (cshunt) and up to 100
 iterations a time point ran clean, at about three times the run time of gear
 at the default reltol in these trials. A relaxed truncation tolerance (trtol 20) recovers 30%
 of the time points.
+
+8. Oxide stress in the first cycles after enable
+------------------------------------------------
+
+In a short run of the startup deck (tt, 2 us after EN, schematic) the peaks
+were 1.28 VDD gate to source on stage 1's M1, 1.46 VDD gate to drain on the
+doubler precharge NMOS, and a 0.94 V forward bias of M3's drain into its
+well. At rest nothing holds the auxiliary doubler nodes, so they leak to
+0 V, and the first CKD edge drives CKP 1.8 V above a precharge gate still at
+0 V. The stage gates are swung by S from rest levels that M3 never
+restored, and the inter-stage nodes rest near 0.4 V, below the GA nodes
+that GP lifts. This is not fixed yet. The stress rows stay in
+signoff/pending, with keepers for the rest levels, a smaller S and a soft
+start tied to the output as the planned fixes.
+
+9. Start-up current limited by the output switch at slow
+--------------------------------------------------------
+
+The off output switch sees kp VDD + I/(2 f Cp). With the drawn kp of about
+0.99 instead of the planned 0.97, a stage can carry only about 10 uA at the
+slow corner before that reaches 1.1 VDD (four-stage stage bench with PWL
+clocks: 1.054 VDD at 5 uA and 1.106 VDD at 10 uA, slow, schematic). A rise
+within 40 us needs about 11 uA through the last stage and more through the
+first, which also charges the pump capacitors downstream. This is not fixed
+yet and is part of the soft-start work listed in signoff/pending.
