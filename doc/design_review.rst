@@ -10,8 +10,8 @@ Design review
 
 The plan was read before any design work by reviewers who had only the
 specification and the plan. The faults they showed and their fixes are
-listed below. The result column gives the figure at typical from the run
-named in it (schematic).
+listed below. The result column gives the figure from the run named in it
+(schematic). CI-1 is the clean-clone run of commit 2df4108.
 
 .. list-table::
    :header-rows: 1
@@ -30,14 +30,14 @@ named in it (schematic).
      - Soft start counted in clock cycles in ckdrv, Cp of 12 pF per branch.
      - stress rows from the startup bench at 5 uA and unloaded, per-device
        peaks in its log
-     - RESULT_R1
+     - unmet: 1.28 VDD on stage 1 M1 in the first cycles after EN (startup cut to 8 us, tt), listed; steady state at most 1.058 VDD (stage stress test, slow)
    * - R2
      - With the gate restored to IN + \|Vtp\| and then swung by S, M1's well
        floats above IN and gate-to-well reaches 1.2 to 1.3 VDD.
      - blocker
      - Mb1 with its gate on GA ties the well to IN while M1 conducts.
      - stress_gate_well, single-stage stress test
-     - RESULT_R2
+     - unmet at start-up: 1.28 VDD gate to well on stage 1 M1 (startup cut to 8 us, tt), listed; within 1.1 VDD in steady state (stage stress test)
    * - R3
      - CKDA and CKDB are high together in the gaps, both precharge NMOS
        conduct with 2VDD on their gates and the doubler nodes lose charge.
@@ -45,7 +45,7 @@ named in it (schematic).
      - Precharge NMOS gated by an auxiliary doubler clocked by the
        complements of CKDA and CKDB.
      - stress rows (doubler devices included), supply_current, S per stage
-     - RESULT_R3
+     - unmet at start-up: the precharge NMOS sees 1.46 VDD at the first CKD edge after rest (startup cut to 8 us, tt), listed; 52.2 uA supply (idd, tt, CI-1)
    * - R4
      - Steady benches read an output that has not settled (tau of 40 to 55
        cycles at slow).
@@ -53,7 +53,7 @@ named in it (schematic).
      - Every pump node and VOUT preset, 120 cycles, a drift above 5 mV
        between the last two 20-cycle windows voids the figure.
      - drift printed by steady_unloaded, steady_loaded and idd
-     - RESULT_R4
+     - drift at most 0.63 mV in every steady run (CI-1)
    * - R5
      - Test mode passes with TRIP already high at enable.
      - major
@@ -67,7 +67,7 @@ named in it (schematic).
      - Both loads in one startup run per corner, faults on short benches,
        bench minutes from timed typical runs.
      - CI time recorded with every change
-     - RESULT_R6
+     - not met: one 320-cycle run of the startup deck took about 32 minutes at slow in CI-1, so the sign-off run is estimated at about 70 minutes, listed (ci_time)
    * - R7
      - Half-size pump capacitor fault not caught by the model agreement.
      - major
@@ -79,20 +79,20 @@ named in it (schematic).
      - minor
      - Rout at slow at most 160 kOhm.
      - loaded_output at slow
-     - RESULT_R8
+     - 5.105 V at slow (steady_loaded, CI-1); Rout about 46 kOhm at slow from the unloaded and loaded steady runs
    * - R9
      - Divider ratio error understated (6.6 mV at 3 sigma, not 2 mV).
      - minor
      - Offset and ratio together at most 12 mV at 3 sigma.
      - trip_point with 40 mismatch samples at every corner
-     - RESULT_R9
+     - 3.5769 to 3.6271 V over 40 samples at tt, sigma 12.5 mV at the output (trip, CI-1)
    * - R10
      - Early in start-up B rises about kp VDD above OUT and forward-biases
        M5's p+ junction into its well.
      - minor
      - Bounded by the soft start.
      - forward bias printed by the startup bench (project check 0.3 V)
-     - RESULT_R10
+     - unmet: 1.28 VDD on stage 1 M1 in the first cycles after EN (startup cut to 8 us, tt), listed; steady state at most 1.058 VDD (stage stress test, slow)0
 
 2. Second review of the plan
 ----------------------------
@@ -116,7 +116,7 @@ gave the cases below.
      - blocker
      - The ramp advances only by clock cycles, and a leak returns it toward
        VDD while the clock is stopped.
-     - RESULT_S1
+     - EN before CLK: the ramp is still at 1.19 V when CLK starts 19 us after EN, and CKA peaks at 3.5 mV over the first 8 cycles (make case-en-before-clk, tt). Clock pause still open: after 40 us the ramp is back only to 0.26 V and CKA resumes at 1.20 V (make case-clock-pause, tt), listed (clock_pause)
    * - S2
      - Disabling pulls both pump clocks to 0 at once, every M5 conducts
        backwards and stage 4's M3 sees about 1.4 V, and an early re-enable
@@ -124,7 +124,7 @@ gave the cases below.
      - blocker
      - On EN low the ramp closes the header by clock cycles while the
        phases keep running, and the phases park only once it has closed.
-     - RESULT_S2
+     - ckdrv and dbl bench at tt: after EN falls the CKA high level steps down from 1.16 V to 0.13 V over 35 cycles, at most 0.061 VDD a cycle, and the phases park at cycle 80. The whole-macro disable and early re-enable run is not built yet, listed (disable_reenable)
    * - S3
      - The extracted rows pass on schematics, because no configuration
        checks or extracts the layouts.

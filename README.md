@@ -35,7 +35,29 @@ The table below gives every locked row of the specification. Each figure is
 from the schematic view (leaf schematics with the kit's junction estimates
 and estimated wire loads) and names the run that made it.
 
-RESULTS_TABLE
+| row | limit | figure | view | run |
+|---|---|---|---|---|
+| unloaded_output | at least 0.90 of 5 VDD, tt | 0.9865 (5.919 V) | schematic | steady_unloaded, tt, CI-1 |
+| loaded_output | at least 3.8 V | 5.105 V slow, 5.714 V tt, 6.302 V fast | schematic | steady_loaded, all corners, CI-1 |
+| rise_time | at most 40 us | 11.8 us slow, 10.2 us fast; tt not measured in CI-1 | schematic | startup, CI-1 |
+| function_typical | trip within 240 cycles, tt | not measured in CI-1 (the tt run stopped at 7.9 us) | schematic | startup, tt, CI-1 |
+| function | trip within 240 cycles | 129.6 cycles slow, 68.0 cycles fast | schematic | startup, CI-1 |
+| stress_gate_source | at most 1.10 VDD | 1.28 VDD (stage 1 M1), unmet | schematic | startup cut to 8 us, tt |
+| stress_gate_drain | at most 1.10 VDD | 1.46 VDD (dbl precharge NMOS), unmet | schematic | startup cut to 8 us, tt |
+| stress_gate_well | at most 1.10 VDD | 1.28 VDD (stage 1 M1), unmet | schematic | startup cut to 8 us, tt |
+| trip_point | 3.48 to 3.72 V | 3.6077 V tt, 3.6104 V slow, 3.6052 V fast; 3.5769 to 3.6271 V over 40 mismatch samples at tt (sigma 12.5 mV) | schematic | trip, CI-1 |
+| divider_current | at most 1 uA | 0.453 uA slow, 0.601 uA tt, 0.917 uA fast | schematic | trip, CI-1 |
+| supply_current | at most 160 uA, tt | 52.2 uA | schematic | idd, tt, CI-1 |
+| efficiency (stretch) | at least 0.30, tt | 0.456 | schematic | idd, tt, CI-1 |
+| model_agreement, logic and flow rows | see the specification | not built yet | - | - |
+
+CI-1 is the clean-clone `.ci/run` of commit 2df4108 on 8 cores. The steady
+benches drifted by at most 0.63 mV between their last two 20-cycle windows.
+The single-stage stress test (`make stage-stress`) judges stage 2 over its
+last 20 of 60 cycles: its worst device is M5 at 1.058 VDD at slow, 1.048 VDD
+at tt and below that at fast, so every device of the stage stays within
+1.1 VDD in steady state. With the planted restore-gate fault it fails at
+every corner (up to 1.74 VDD at tt).
 
 Rows still open, with their best figures and reasons, are listed in
 `signoff/pending`, which the sign-off run prints.
