@@ -39,9 +39,9 @@ and estimated wire loads) and names the run that made it.
 |---|---|---|---|---|
 | unloaded_output | at least 0.90 of 5 VDD, tt | 0.9865 (5.919 V) | schematic | steady_unloaded, tt, CI-1 |
 | loaded_output | at least 3.8 V | 5.105 V slow, 5.714 V tt, 6.302 V fast | schematic | steady_loaded, all corners, CI-1 |
-| rise_time | at most 40 us | 11.8 us slow, 10.2 us fast; tt not measured in CI-1 | schematic | startup, CI-1 |
-| function_typical | trip within 240 cycles, tt | not measured in CI-1 (the tt run stopped at 7.9 us) | schematic | startup, tt, CI-1 |
-| function | trip within 240 cycles | 129.6 cycles slow, 68.0 cycles fast | schematic | startup, CI-1 |
+| rise_time | at most 40 us | 11.8 us slow, 11.7 us tt, 10.2 us fast | schematic | startup, CI-2 |
+| function_typical | trip within 240 cycles, tt | 96.9 cycles | schematic | startup, tt, CI-2 |
+| function | trip within 240 cycles | 129.6 cycles slow, 96.9 cycles tt, 68.0 cycles fast | schematic | startup, CI-2 |
 | stress_gate_source | at most 1.10 VDD | 1.28 VDD (stage 1 M1), unmet | schematic | startup cut to 8 us, tt |
 | stress_gate_drain | at most 1.10 VDD | 1.46 VDD (dbl precharge NMOS), unmet | schematic | startup cut to 8 us, tt |
 | stress_gate_well | at most 1.10 VDD | 1.28 VDD (stage 1 M1), unmet | schematic | startup cut to 8 us, tt |
@@ -51,7 +51,11 @@ and estimated wire loads) and names the run that made it.
 | efficiency (stretch) | at least 0.30, tt | 0.456 | schematic | idd, tt, CI-1 |
 | model_agreement, logic and flow rows | see the specification | not built yet | - | - |
 
-CI-1 is the clean-clone `.ci/run` of commit 2df4108 on 8 cores. The steady
+CI-1 is the clean-clone `.ci/run` of commit 2df4108 on 8 cores, whose tt
+startup run stopped at 7.9 us with timestep too small, and CI-2 that of
+commit 29d4cdf, which relaxed abstol to 100 pA. The steady and trip figures
+were the same in both runs to the digits given, except the supply current
+(52.23 uA in CI-2). The steady
 benches drifted by at most 0.63 mV between their last two 20-cycle windows.
 The single-stage stress test (`make stage-stress`) judges stage 2 over its
 last 20 of 60 cycles: its worst device is M5 at 1.058 VDD at slow, 1.048 VDD
@@ -65,7 +69,8 @@ Rows still open, with their best figures and reasons, are listed in
 ## 3. Commands
 
 The main job runs the whole macro from enable at typical, prints its figures
-and writes a plot of VOUT and TRIP to `doc/startup_tt.png`:
+and writes a plot of VOUT and TRIP to `doc/startup_tt.png` (the committed
+plot is from the tt startup run of CI-2):
 
 ```
 make startup
