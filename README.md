@@ -42,14 +42,20 @@ and estimated wire loads) and names the run that made it.
 | rise_time | at most 40 us | 11.8 us slow, 11.7 us tt, 10.2 us fast | schematic | startup, CI-2 |
 | function_typical | trip within 240 cycles, tt | 96.9 cycles | schematic | startup, tt, CI-2 |
 | function | trip within 240 cycles | 129.6 cycles slow, 96.9 cycles tt, 68.0 cycles fast | schematic | startup, CI-2 |
-| stress_gate_source | at most 1.10 VDD | 1.28 VDD (stage 1 M1), unmet | schematic | startup cut to 8 us, tt |
-| stress_gate_drain | at most 1.10 VDD | 1.46 VDD (dbl precharge NMOS), unmet | schematic | startup cut to 8 us, tt |
-| stress_gate_well | at most 1.10 VDD | 1.28 VDD (stage 1 M1), unmet | schematic | startup cut to 8 us, tt |
+| stress_gate_source | at most 1.10 VDD | unmet: 1.561 slow (stage 2 M5), 1.297 fast (stage 1 M5) | schematic | startup, CI-1 |
+| stress_gate_drain | at most 1.10 VDD | unmet: 1.569 slow (stage 2 M5), 1.502 fast (dbl precharge NMOS) | schematic | startup, CI-1 |
+| stress_gate_well | at most 1.10 VDD | unmet: 1.569 slow (stage 2 M5), 1.284 fast (stage 2 M5) | schematic | startup, CI-1 |
 | trip_point | 3.48 to 3.72 V | 3.6077 V tt, 3.6104 V slow, 3.6052 V fast; 3.5769 to 3.6271 V over 40 mismatch samples at tt (sigma 12.5 mV) | schematic | trip, CI-1 |
 | divider_current | at most 1 uA | 0.453 uA slow, 0.601 uA tt, 0.917 uA fast | schematic | trip, CI-1 |
 | supply_current | at most 160 uA, tt | 52.2 uA | schematic | idd, tt, CI-1 |
 | efficiency (stretch) | at least 0.30, tt | 0.456 | schematic | idd, tt, CI-1 |
 | model_agreement, logic and flow rows | see the specification | not built yet | - | - |
+
+The stress peaks come in the start-up: in steady state every device of a
+stage stays within 1.1 VDD (see below), and in the first cycles after EN a
+shortened startup run at tt already showed 1.28 VDD on stage 1's M1 and
+1.46 VDD on the doubler precharge NMOS. The causes and planned fixes are in
+`doc/failures.rst` (notes 8 and 9) and `doc/design_review.rst`.
 
 CI-1 is the clean-clone `.ci/run` of commit 2df4108 on 8 cores, whose tt
 startup run stopped at 7.9 us with timestep too small, and CI-2 that of
