@@ -163,7 +163,7 @@ def gate_swing(time, gp, ga, high):
     """Mean drop of GA across the falling edges of GP, whose high level is high."""
     above = gp > 0.9 * high
     below = gp < 0.1 * high
-    drops, index = [], 0
+    drops = []
     falling = np.flatnonzero(above[:-1] & ~above[1:])
     for start in falling:
         after = np.flatnonzero(below[start:])
@@ -174,7 +174,6 @@ def gate_swing(time, gp, ga, high):
         if not settle.size:
             continue
         drops.append(ga[start] - ga[settle[0]])
-        index += 1
     if not drops:
         raise StressError("no falling edge of GP in the window")
     return float(np.mean(drops))

@@ -145,16 +145,15 @@ def test_gate_swing_without_edge_fails():
         stress.gate_swing(TIME, np.full_like(TIME, 2.4), np.zeros_like(TIME), 2.4)
 
 
-def test_least_drive_picks_the_weakest_cycle():
+@pytest.mark.parametrize("lows", [(0.2, 0.6, 0.3, 0.4), (0.4, 0.3, 0.6, 0.2)])
+def test_least_drive_picks_the_weakest_cycle(lows):
     period = 250e-9
     vin = np.full_like(TIME, 1.2)
     ga = np.full_like(TIME, 1.2)
-    ga[(TIME > 10e-9) & (TIME < 20e-9)] = 0.2      # cycle 0: 1.0 V of drive
-    ga[(TIME > 260e-9) & (TIME < 270e-9)] = 0.6    # cycle 1: 0.6 V
-    ga[(TIME > 510e-9) & (TIME < 520e-9)] = 0.3    # cycle 2: 0.9 V
-    ga[(TIME > 760e-9) & (TIME < 770e-9)] = 0.4    # cycle 3: 0.8 V
+    for cycle, low in enumerate(lows):
+        ga[(TIME > cycle * period + 10e-9) & (TIME < cycle * period + 20e-9)] = low
+    # the weakest cycle has GA lowest at 0.6 V, so 0.6 V of drive
     assert stress.least_drive(TIME, vin, ga, period) == pytest.approx(0.6)
-    assert stress.least_drive(TIME[::-1][::-1], vin, ga, period) == pytest.approx(0.6)
 
 
 # ---- raw files and the command ---------------------------------------------
