@@ -152,7 +152,7 @@ def test_least_drive_picks_the_weakest_cycle(lows):
     ga = np.full_like(TIME, 1.2)
     for cycle, low in enumerate(lows):
         ga[(TIME > cycle * period + 10e-9) & (TIME < cycle * period + 20e-9)] = low
-    # the weakest cycle has GA lowest at 0.6 V, so 0.6 V of drive
+    # the weakest cycle pulls GA down only to 0.6 V, so 0.6 V of drive
     assert stress.least_drive(TIME, vin, ga, period) == pytest.approx(0.6)
 
 
