@@ -67,7 +67,7 @@ listed below. The result column gives the figure from the run named in it
      - Both loads in one startup run per corner, faults on short benches,
        bench minutes from timed typical runs.
      - CI time recorded with every change
-     - not met: one 320-cycle run of the startup deck took about 32 minutes at slow in CI-1, so the sign-off run is estimated at about 70 minutes, listed (ci_time)
+     - not met: CI-1 took 84 minutes on 8 cores, of which one 320-cycle startup run took about 30 minutes, listed (ci_time)
    * - R7
      - Half-size pump capacitor fault not caught by the model agreement.
      - major
