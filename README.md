@@ -61,9 +61,10 @@ CI-1 is the clean-clone `.ci/run` of commit 2df4108 on 8 cores, whose tt
 startup run stopped at 7.9 us with timestep too small, and CI-2 that of
 commit 29d4cdf, which relaxed abstol to 100 pA. The steady and trip figures
 were the same in both runs to the digits given, except the supply current
-(52.23 uA in CI-2). The steady
-benches drifted by at most 0.63 mV between their last two 20-cycle windows.
-The single-stage stress test (`make stage-stress`) judges stage 2 over its
+(52.23 uA in CI-2). The steady benches drifted by at most 0.63 mV between
+their last two 20-cycle windows. The single-stage stress test
+(`make stage-stress`, run by hand before CI-1, and run again clean and with
+its fault by the fault check of CI-1, which passed) judges stage 2 over its
 last 20 of 60 cycles: its worst device is M5 at 1.058 VDD at slow, 1.048 VDD
 at tt and below that at fast, so every device of the stage stays within
 1.1 VDD in steady state. With the planted restore-gate fault it fails at
