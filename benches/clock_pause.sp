@@ -15,7 +15,8 @@ kanboost clock pause with EN high
 * ---- clock pause -----------------------------------------------------------
 * The preset macro runs for 12 cycles, misses one CLK pulse (shorter than
 * the clock-loss time-out, so it resumes unparked), runs 12 more cycles, then
-* CLK stops low for 10 us and runs again.
+* CLK stops low for 10 us and runs again for 56 cycles, long enough for the
+* gate clocks to come up on the still charged chain.
 Vtick  tick    0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 Vgate  gate    0 pwl(0 1 2.99u 1 3u 0 3.19u 0 3.2u 1 6.39u 1 6.4u 0 16.39u 0 16.4u 1)
 Bclk   clk_src 0 v=v(tick)*v(gate)
@@ -23,7 +24,7 @@ Bload  vout 0 i=5u*(1-exp(-max(v(vout),0)/0.05))
 
 .control
 set num_threads=1
-tran 1n 22u 0 10n
+tran 1n 30.4u 0 10n
 
 * ---- park during the pause and amplitude after it --------------------------
 let vsup = v(vdd)[length(time) - 1]

@@ -7,11 +7,12 @@
 
 * ---- supply and bench sources ----------------------------------------------
 * The including deck drives clk_src. EN stays high unless the including
-* deck sets en_off after this file, which it then falls at.
-.param en_off=1
+* deck sets en_off after this file, which it then falls at, and rises
+* again at en_on if that is set too.
+.param en_off=1 en_on=2
 Vdd    vdd     0 {vdd}
 Rclk   clk_src clk 100
-Ven    en_src  0 pwl(0 {vdd} {en_off} {vdd} {en_off + 2n} 0)
+Ven    en_src  0 pwl(0 {vdd} {en_off} {vdd} {en_off + 2n} 0 {en_on} 0 {en_on + 2n} {vdd})
 Ren    en_src  en 1k
 Vref   ref_src 0 0.6
 Rref   ref_src vref 10k

@@ -285,11 +285,16 @@ steady_loaded        as above into 50 pF and 5 uA, from 80 to 160 cycles,
                      ending once two 20-cycle means agree within 5 mV
 idd                  as above, mean supply current and efficiency
 en_before_clk        the whole macro with EN 40 cycles before CLK starts
-clock_pause          the preset macro with CLK stopped for 10 us; park,
-                     restart amplitude and stress
+clock_pause          the preset macro with CLK stopped for 10 us and 56
+                     cycles after it returns; park, restart amplitude and
+                     stress
 disable_park         the preset macro into 5 uA with EN falling after 8
                      cycles and the clock running, 56 cycles through ZERO
                      to park; park, rails at the end and stress
+park_reenable        as disable_park, with EN rising again at 14 us, 12 to
+                     13 cycles into park with the output still charged,
+                     and 56 cycles on; park before EN, run after it and
+                     stress
 trip                 det alone, VOUT ramped through 3.6 V at 0.5 V/us and at
                      0.01 V/us through 1 kOhm, 40 mismatch samples at every
                      corner

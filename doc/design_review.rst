@@ -409,10 +409,11 @@ says what this revision did with each.
      - blocker (estimate)
      - Not changed in this revision. The clock_pause bench parks from full
        amplitude and peaks on stage 4 M3A and Mb2A, not on the precharge
-       NMOS, so the estimate is not borne out there; a park after EN low
-       through ZERO, and a re-enable from park, have no bench.
-     - clock_pause_stress (unmet, listed); disable_park listed in
-       signoff/pending
+       NMOS, so the estimate is not borne out there. disable_park and
+       park_reenable later ran a park after EN low through ZERO and a
+       re-enable from park (doc/failures.rst, note 33).
+     - clock_pause_stress and reenable_gate_source, _drain, _well (unmet,
+       listed); disable_park listed in signoff/pending
    * - V2
      - The window between S and the two thresholds that M1 needs is
        narrower than the MIM corner spread, so at ss, 0 C, 1.08 V and cap
@@ -516,7 +517,9 @@ with that as their answer.
        (signoff sim on c2583cb); with the sink, 1.758 VDD at fast. No
        minimum park length was added, and a runt park has no bench.
      - disable_parked, disable_rail, disable_gate_source, _drain,
-       _well; disable_park listed for the re-enable from park
+       _well; park_reenable then re-enables 12 to 13 cycles into park
+       (reenable rows, unmet at tt and fast, doc/failures.rst note 33);
+       disable_park listed for the runt park
    * - W4
      - A supply rise from 1.08 to 1.32 V within about 1 us while running
        puts about 1.6 to 1.8 V on an output switch.
@@ -566,6 +569,85 @@ with that as their answer.
        amplitude on a lower output.
      - major (estimate)
      - disable_park shows the parked chain at fast (1.0705 VDD without
-       the sink). A park of a few cycles and the re-enable from park have
-       no bench.
-     - rest_state and disable_park listed in signoff/pending
+       the sink). park_reenable re-enables from park with the output still
+       charged and peaks at 1.205 VDD at tt on stage 2's M5B, as the gate
+       clocks come up long before the pump amplitude (doc/failures.rst,
+       note 33). A park of a few cycles has no bench.
+     - reenable_gate_source, _drain, _well (unmet, listed); rest_state and
+       disable_park listed in signoff/pending
+
+9. Review of the frozen-phase park on a lost clock
+--------------------------------------------------
+
+The specification and doc/architecture.rst, describing a park on a lost
+clock that left the pump clock phases where the clock stopped and let a
+12 uA sink discharge RAIL while EN was high, were given to a fresh
+reviewer, who ran no simulation. Every number in the failing cases is the
+reviewer's estimate unless a run is named. The runs named below are hand
+runs of variants of the clock_pause deck on the extracted stage and dbl
+(doc/failures.rst, note 34). The change was withdrawn after them, so each
+answer also says how the unchanged design fares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by, result
+   * - X1
+     - A lost clock holds one pump clock low, so the output switches of
+       stages 1 to 3 conduct in reverse as the other falls, and stage 4
+       takes about 1.25 VDD between a falling N3 and a slow VOUT, most
+       of all with no load.
+     - blocker (estimate)
+     - Change withdrawn. Unloaded pause at tt: 1.676 VDD with the change,
+       1.470 VDD unchanged. The unchanged design still misses.
+     - clock_loss_cases listed in signoff/pending; no CI bench
+   * - X2
+     - EN low followed by a lost clock before ZERO brings back the fast
+       rail fall with one pump clock held low.
+     - blocker (estimate)
+     - Change withdrawn. EN falling 4 cycles before the clock stops, tt:
+       1.223 VDD with the change, 1.204 VDD unchanged.
+     - clock_loss_cases listed in signoff/pending; no CI bench
+   * - X3
+     - A returning clock restarts with the B nodes stranded at their OUT
+       level, about 1.17 VDD near the end of the 22 us deck and 1.26 VDD
+       later.
+     - blocker (estimate)
+     - Borne out: 1.350, 1.375 and 1.409 VDD at slow, tt and fast with
+       the change over 56 cycles after the return. Change withdrawn, and
+       clock_pause now runs those 56 cycles.
+     - clock_pause_stress (unmet, listed)
+   * - X4
+     - The EN-low park pulls RAIL down at once from about 0.9 VDD with
+       the chain charged; with the divider only about 1.35 VDD at tt.
+     - major (estimate)
+     - Not run with the divider only. With 5 uA, disable_park peaks at
+       1.0745 VDD at tt. A rail sink that followed the target was tried
+       and withdrawn (doc/failures.rst, note 30).
+     - restart_depth and clock_loss_cases listed in signoff/pending
+   * - X5
+     - Parks and clock returns have few benches: one load, one stop
+       level, a short window, and no forward bias row.
+     - major
+     - clock_pause extended to 56 cycles after the return, and
+       park_reenable added. The other cases are listed, not benched.
+     - clock_pause and reenable rows; clock_loss_cases listed
+   * - X6
+     - A long frozen park feeds the load through stage 4's p+ into its
+       well, a vertical PNP into the substrate.
+     - minor (estimate)
+     - Change withdrawn. In the unchanged park stage 2's A also sat on
+       IN through M1A (park_reenable, tt), so the case is not ruled out,
+       and no row judges forward bias in park.
+     - rest_state listed in signoff/pending
+   * - X7
+     - The clock-loss time-out of 2.2 cycles has no stated margin at the
+       crossings or with mismatch.
+     - minor
+     - Not run at the crossings. It was measured at slow and fast only.
+     - clock_loss_cases listed in signoff/pending

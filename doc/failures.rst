@@ -418,3 +418,104 @@ have run past both the bench's 100 minutes and CI's hard limit. The restart
 bench now starts its second attempt, with the smaller step, beside the
 first. The first attempt's result is kept whenever it ends cleanly, so the
 figures do not depend on which run finishes first.
+
+32. Forward bias in the first cycles after enable
+-------------------------------------------------
+
+The startup bench gives a 0.971 V forward bias of stage 1's A and GA into
+their well on N1 at slow (14.5 us, extracted stage and dbl, clean-clone run of
+b75631e). At rest N1 is 0.37 V while A sits at VDD through M1, and each pump
+edge then lifts A by the clock amplitude while N1 cannot follow. A study deck
+outside the project reproduced it: four schematic stages at slow with the
+macro's RAIL and RAILD profiles as behavioural clock amplitudes through 20 Ohm
+per stage, 50 pF, the 5 uA sink and 3.6 MOhm, run 60 cycles past EN, gave
+0.923 V on stage 1's M3A at 13.9 us. Three stage changes were tried there,
+each also run in a copy of the stage_chain bench at slow (baseline
+vout_min_v 5.151 V, steady oxide 1.054 VDD).
+
+The first was a rest keeper, a 1 um diode-connected PMOS from IN to OUT with
+its well on OUT. In the 4 us of rest it lifted N1 only to 0.62 V, because
+stage 2's M1 ties N1 to about 24 pF of pump capacitance, and the peak fell to
+0.844 V. The second added 40 um diode-connected PMOS from A and B to OUT, with
+gate and well on OUT, and clamps from GA and GB to OUT. The peak fell to
+0.569 V, but the clamps saw 1.577 VDD in steady state, because GA swings
+about 0.68 V below IN. The third widened the A and B diodes to 400 um and
+reached 0.529 V (0.455 V on stages 1 to 3), with 1.173 VDD on stage 1's M3A
+gate to well from the coupling of the wide gates into N1.
+
+The limit is not reached because the pump must move charge while its clock
+amplitude is below the output switch's threshold. M5's gate drive equals the
+amplitude, and at slow it passes 31 nA at 0.3 V, 0.59 uA at 0.4 V and 6.7 uA
+at 0.5 V (dc runs, ss, 0 C, 0.3 V across). Once VOUT passes 0.2 V the sink
+takes its 5 uA, which with the 50 pF charge needs about 10 uA through every
+stage, so until RAIL passes about 0.5 V the charge goes through a junction or
+a new device. A diode-connected PMOS passes 77 nA per 10 um at 0.3 V, so
+holding 0.3 V would take millimetres of diode per branch, with microamps of
+leakage at fast. The row stays unmet with its best figure, 0.971 V at slow on
+the drawn design (forward_bias in signoff/pending). A and B diodes of a few
+tens of um without the GA and GB clamps can be expected to give about 0.45 to
+0.57 V, which is inferred from the second and third runs and was not run,
+neither in the study deck nor on the macro.
+
+33. Re-enable from park with the chain still charged
+----------------------------------------------------
+
+The new park_reenable bench parks the loaded macro through EN low and ZERO
+and raises EN again at 14 us, 12 to 13 cycles into park, with VOUT still at
+4.27 V (tt). The soft start then begins again from zero amplitude, and RAILD
+reaches full swing within about 20 cycles, while RAIL is only 0.25 V. At tt
+N1 falls from 1.91 V to 1.45 V as GP comes up (18.5 to 20.5 us), and at
+23.5 us N2 jumps from 2.73 V to 3.03 V while N3 falls from 3.48 V to 3.20 V.
+Stage 2's M5B then sees 1.205 VDD gate to drain (park_reenable, extracted
+stage and dbl, tt; 1.203 VDD at fast, 1.080 VDD at slow, where the peak is at
+EN low). The parked stage has A on IN and B on OUT. Once the gate clocks
+swing fully, each input switch turns on in its low phase while the output
+switch of the same branch, whose gate is the other pump node at only IN plus
+the small amplitude, is still on because OUT stands about 0.87 V above IN.
+Charge then flows back from each output to its input, unevenly along the
+chain. The clock_pause peak at fast (stage 2, 20.9 us, 18 cycles after the
+clock returns, clean-clone run of b75631e) has the same shape: N1 falls from
+2.05 V to 1.53 V as RAILD comes up while N2 stays near 3.2 V.
+
+This is not fixed. A fix needs the gate clocks held back, or their swing
+scaled, while the pump amplitude is below the chain's stage step less
+|Vtp|, without losing the early full gate swing that a start from rest needs
+(note 11), or a soft start that resumes at an amplitude set by the output.
+The rows are listed in signoff/pending.
+
+34. Pump chain stepped down at a clock-loss park
+------------------------------------------------
+
+In the clock_pause bench at slow the peak was 1.322 VDD on stage 4's M3A and
+Mb2A (gate on IN, drain on A) at 7.150 us, 0.23 us after PARK rose at
+6.917 us (signoff sim on 0c7f9c5). CLK had stopped low, so CKA and GPA were
+high and CKB and GPB low. At the park, the 4 um rail NMOS pulled RAIL from
+1.08 V to 0.1 V in about 40 ns, and both pump clocks, released to their
+parked high state, fell with it. CKA fell by 1.08 V while B was still low,
+so every output switch M5A stayed on and each inter-stage node followed its
+A node down, while VOUT, on 50 pF, fell by only 0.2 V. N3 went from 3.918 V
+to 3.218 V and stage 4's A was held at VOUT (4.646 V) through M5A, 1.428 V
+above N3.
+
+Two changes were tried. Parking both pump clocks high after a normal
+half-cycle end, with a 27 uA sink on RAIL, removed the step, but both pump
+nodes of stage 4 then floated while N3 followed VOUT down through the CH
+capacitors, and stage 4's B reached 1.46 VDD above N3 after the clock
+returned (hand run of the clock_pause deck, slow). The second left the
+phases where a lost clock stopped them, so the low pump clock stayed low,
+and with EN high let only a 12 uA sink discharge RAIL. From the park to the
+end of the pause no device then exceeded 1.031 VDD at any corner (signoff
+sim of the 22 us clock_pause deck). A fresh review of that change
+(doc/design_review.rst, section 9) showed that it strands the B nodes at
+their OUT level, and runs of the clock_pause deck extended to 56 cycles after the
+clock returns bore it out: 1.350, 1.375 and 1.409 VDD at slow, tt and fast
+on the restart, against the figures of the unchanged design in
+signoff/pending. With the output unloaded the same pause gave 1.676 VDD at
+tt against 1.470 VDD unchanged, and EN falling 4 cycles before the clock
+stops gave 1.223 VDD against 1.204 VDD (hand runs of variants of the deck,
+tt, extracted stage and dbl). The change was withdrawn.
+
+The clock_pause deck now runs 56 cycles after the clock returns, because
+the restart from a charged chain (note 33) peaks after the 22 us at which
+it used to end. The unloaded pause and the clock lost before ZERO have no
+bench in CI and are listed in signoff/pending (clock_loss_cases).

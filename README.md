@@ -39,7 +39,8 @@ the project's own. The stage and the doubler are drawn, so every macro
 bench simulates their extracted netlists (capacitance only) with the other
 cells as schematics, which carry the kit's junction estimates and estimated
 wire loads. CI-5 is the clean-clone `.ci/run` of commit b75631e on 8 cores
-(91 minutes, SIGNOFF OPEN); every figure below comes from it.
+(91 minutes, SIGNOFF OPEN). Every figure below comes from it, except
+where its row names a later run.
 
 | row | limit | figure | view | run |
 |---|---|---|---|---|
@@ -60,9 +61,11 @@ wire loads. CI-5 is the clean-clone `.ci/run` of commit b75631e on 8 cores
 | bypass_closed (own) | 1 | 1 at every corner | extracted stage and dbl | startup |
 | en_before_clk rows (own) | parked; at most 0.15 VDD | parked; 0.086 tt, 0.088 slow, 0.130 fast | extracted stage and dbl | en_before_clk |
 | clock_pause rows (own) | parked; rail at most 0.1 VDD; at most 0.15 VDD | parked; rail 0.000; 0.085 tt, 0.088 slow, 0.085 fast | extracted stage and dbl | clock_pause |
-| clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.246 tt, 1.322 slow, 1.252 fast | extracted stage and dbl | clock_pause |
+| clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.379 tt, 1.322 slow, 1.403 fast (56 cycles after the clock returns) | extracted stage and dbl | clock_pause (signoff sim, working tree of 0c7f9c5) |
 | disable rows (own) | parked; rails at most 0.1 VDD | parked after 35.2 (tt), 35.8 (slow) and 34.6 (fast) cycles; rails 0.000 | extracted stage and dbl | disable_park |
 | disable stress (own) | at most 1.10 VDD | gate-source 1.080 slow, 1.075 tt, 1.071 fast; gate-well 1.079, 1.075, 1.070 | extracted stage and dbl | disable_park |
+| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable (signoff sim, working tree of 0c7f9c5) |
+| reenable stress (own) | at most 1.10 VDD | unmet: gate-drain 1.080 slow, 1.205 tt, 1.203 fast; gate-well 1.079, 1.199, 1.198 | extracted stage and dbl | park_reenable (signoff sim, working tree of 0c7f9c5) |
 | phase_gaps (own) | at least 1 ns | 1.68 to 1.82 ns tt, 2.11 to 2.30 ns slow, 1.53 to 1.64 ns fast (10 samples each) | extracted dbl, schematic ckdrv | phases |
 | trip_chatter (own) | 1 edge | 1 at every corner | schematic | trip_ripple |
 | softstart_phase_margin (own) | at least 45 deg | 73.1 tt, 76.3 slow, 76.7 fast deg | schematic | softstart_stability |
