@@ -519,3 +519,38 @@ The clock_pause deck now runs 56 cycles after the clock returns, because
 the restart from a charged chain (note 33) peaks after the 22 us at which
 it used to end. The unloaded pause and the clock lost before ZERO have no
 bench in CI and are listed in signoff/pending (clock_loss_cases).
+
+35. Soft start resumed from the output's level shorted the chain
+----------------------------------------------------------------
+
+The first attempt at the re-enable rows (note 33) let the ramp capacitor Cr
+follow the divider tap less one NMOS Vgs while parked, through a 1 um x 1 um
+follower from VDD and a long-L sink, so that a re-enable resumes at a pump
+amplitude near the chain's own instead of zero. In park_reenable at tt the
+tap was at 0.710 V and Cr at 0.148 V when EN rose, and RAIL came up to
+0.58 V within a cycle. It made every figure worse: 1.984, 1.894 and 1.952
+VDD gate to source at tt, fast and slow (signoff sim of park_reenable, study
+clone of a781842 with the follower, extracted stage and dbl), and 2.765 and
+2.133 VDD in clock_pause at tt and fast. Each peak is on stage 1's output
+switches, M5A and M5B.
+
+The runs showed the cause, which also lies under note 33. Both gate clocks
+are parked low, and the branch whose pump node was low at the park keeps
+its gate node there: stage 1's GA rested at 0.39 V with A on IN at 1.2 V
+through the whole park (10.85 to 14 us, tt). Its restore device M3A pulls GA
+up only once A rises above IN by |Vtp|, which the input switch M1A, held on
+by that low GA, prevents. So until the gate clock swing, which comes up over
+16 to 24 cycles with RAILD, lifts GA above A, each input switch conducts in
+both phases; the pump clocks then move charge back along the chain (at tt N1
+rose from 1.67 V to 2.57 V while N2 fell to 2.58 V, 14 to 18.5 us), and the
+gate swing arriving on those equalised nodes gives the peak. The sooner the
+pump amplitude comes up, the more charge moves, which is why the preset is
+worse than the unchanged ramp from zero.
+
+The change was not kept. A fix needs the gate nodes held off while parked,
+that is, gate clocks that park at a level above their low one, so that
+every switch is open through the park and through the first cycles after
+it, or a gate swing that comes up with the pump amplitude without a step.
+The doubler parks CKP and CKPB at VSS, so neither is a change to the soft
+start alone. reenable_gate_source, _drain and _well, clock_pause_stress and
+rest_state stay in signoff/pending.
