@@ -554,3 +554,51 @@ it, or a gate swing that comes up with the pump amplitude without a step.
 The doubler parks CKP and CKPB at VSS, so neither is a change to the soft
 start alone. reenable_gate_source, _drain and _well, clock_pause_stress and
 rest_state stay in signoff/pending.
+
+36. Doubler rail kept and an unpark count: the first edge after a park
+----------------------------------------------------------------------
+
+Three further attempts at the re-enable rows followed note 35, each a
+signoff sim of park_reenable (and of clock_pause at tt) in a study clone of
+a781842, extracted stage and dbl. None was kept.
+
+The second attempt kept RAILD at VDD through park, with the follower of note
+35, so the gate clocks swing fully from the first cycle. The stages then
+stayed within 1.074, 1.071 and 1.117 VDD at tt, fast and slow, but the
+doubler's precharge NMOS MPREA and MPREB reached 1.281, 1.285 and 1.286 VDD
+gate to source in the first cycle after EN: the auxiliary node aux_a, held
+at VSS while parked, was at 0.16 V when CKDA lifted CKP from 0.49 V to
+1.68 V (tt, 14.14 us). clock_pause at tt gave 2.097 VDD on stage 2's M5,
+because the follower preset Cr at or above its final level, so RAIL was at
+VDD within 0.1 us of the clock's return while GPB reached only 0.37 V.
+
+The third added an unpark count to ckdrv: after a park, PD runs alone while
+CKD and the soft start stay parked, until a node that loses half its charge
+to a small switched capacitor on each PDA pulse falls below a weak-P
+inverter's threshold, so the doubler precharges on RAILD first. The doubler
+peak fell to 1.128 VDD at tt and 1.174 VDD at slow, because the count ended
+after one full PD cycle; the follower's preset was still too high at fast,
+where Cr reached 0.41 V and RAIL 1.31 V, and stage 4's M5 saw 1.420 VDD at
+the first pump edge (14.64 us).
+
+The fourth set the resumed level by a capacitor ratio: one of the four
+units of Cr samples the divider tap while parked and joins the other three
+on leaving park, so the target resumes at TAP/4, and the count ran three
+PDA pulses (a 2 to 1 capacitor ratio). At slow every device stayed within
+1.091 VDD (MPREA at 14.27 us), but fast gave 1.210 VDD on stage 2's M5A at
+the first pump edge after the count (14.89 us, RAIL 0.72 V), clock_pause at
+tt gave 1.456 VDD on the same device, and park_reenable and disable_park at
+tt stopped with timestep too small at 10.80 us, at the park entry, in two
+attempts each.
+
+The fourth attempt showed why no resumed amplitude serves. Parked, each
+stage rests with one pump node on IN and the other on OUT (at stage 2, fast,
+A on N1 at 1.84 V and B on N2 at 2.82 V). The first pump edge after the park
+lifts the node on OUT by the amplitude a, so the output switch of that
+branch sees the stage step plus a, where running it sees about a. That needs
+a at most 1.1 VDD less the step, 0.48 V at fast with a 0.97 V step, while a
+start without the backflow of note 33 needs a above the step less |Vtp|,
+about 0.6 V there. A fix must leave both pump nodes of a stage at one level
+while parked, or make the first edge after a park lower the node that rests
+on OUT. reenable_gate_source, _drain and _well, clock_pause_stress and
+rest_state stay in signoff/pending.
