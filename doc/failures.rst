@@ -575,27 +575,33 @@ VDD within 0.1 us of the clock's return while GPB reached only 0.37 V.
 The third added an unpark count to ckdrv: after a park, PD runs alone while
 CKD and the soft start stay parked, until a node that loses half its charge
 to a small switched capacitor on each PDA pulse falls below a weak-P
-inverter's threshold, so the doubler precharges on RAILD first. The doubler
-peak fell to 1.128 VDD at tt and 1.174 VDD at slow, because the count ended
-after one full PD cycle; the follower's preset was still too high at fast,
-where Cr reached 0.41 V and RAIL 1.31 V, and stage 4's M5 saw 1.420 VDD at
-the first pump edge (14.64 us).
+inverter's threshold, so the doubler precharges on RAILD first. The
+follower's preset was still too high at fast, where Cr reached 0.41 V and
+RAIL 1.31 V, and stage 4's M5 saw 1.420 VDD at the first pump edge
+(14.64 us); slow gave 1.195 VDD on stage 2's M5 (14.39 us). The tt run was
+removed before it ended. The startup deck at slow on these cells gave
+1.175 VDD on MPREA at 6.40 us.
 
 The fourth set the resumed level by a capacitor ratio: one of the four
 units of Cr samples the divider tap while parked and joins the other three
-on leaving park, so the target resumes at TAP/4, and the count ran three
-PDA pulses (a 2 to 1 capacitor ratio). At slow every device stayed within
-1.091 VDD (MPREA at 14.27 us), but fast gave 1.210 VDD on stage 2's M5A at
-the first pump edge after the count (14.89 us, RAIL 0.72 V), clock_pause at
-tt gave 1.456 VDD on the same device, and park_reenable and disable_park at
-tt stopped with timestep too small at 10.80 us, at the park entry, in two
-attempts each.
+on leaving park, so the target resumes at TAP/4. With the count of the
+third attempt it gave 1.128 VDD at tt and 1.174 VDD at slow, both on MPREA
+at the end of the count (14.27 and 14.40 us): the count ended as the second
+PDA pulse began, after one full PD cycle, and CKP had reached only 0.97 V
+when CKDA first rose (slow). The fast run of this step was not completed.
+With a 2 to 1 capacitor ratio in the count, so that it runs three PDA
+pulses, every device stayed within 1.091 VDD at slow (MPREA at 14.27 us),
+but fast gave 1.210 VDD on stage 2's M5A at the first pump edge after the
+count (14.89 us, RAIL 0.72 V), clock_pause at tt gave 1.456 VDD on the same
+device, and park_reenable and disable_park at tt stopped with timestep too
+small at 10.80 us, at the park entry, in two attempts each.
 
 The fourth attempt showed why no resumed amplitude serves. Parked, each
 stage rests with one pump node on IN and the other on OUT (at stage 2, fast,
-A on N1 at 1.84 V and B on N2 at 2.82 V). The first pump edge after the park
-lifts the node on OUT by the amplitude a, so the output switch of that
-branch sees the stage step plus a, where running it sees about a. That needs
+B on N1 at 1.84 V and A on N2 at 2.82 V). The first rise of the pump clock
+of the node resting on OUT lifts that node by the amplitude a while the
+other node falls back to IN, so that branch's output switch sees the stage
+step plus a, where running it sees about a. That needs
 a at most 1.1 VDD less the step, 0.48 V at fast with a 0.97 V step, while a
 start without the backflow of note 33 needs a above the step less |Vtp|,
 about 0.6 V there. A fix must leave both pump nodes of a stage at one level
