@@ -531,8 +531,8 @@ tap was at 0.710 V and Cr at 0.148 V when EN rose, and RAIL came up to
 0.58 V within a cycle. It made every figure worse: 1.984, 1.894 and 1.952
 VDD gate to source at tt, fast and slow (signoff sim of park_reenable, study
 clone of a781842 with the follower, extracted stage and dbl), and 2.765 and
-2.133 VDD in clock_pause at tt and fast. Each peak is on stage 1's output
-switches, M5A and M5B.
+2.133 VDD in clock_pause at tt and fast. At tt and fast each of these peaks
+is on stage 1's output switch M5B; the device of the slow peak was not read.
 
 The runs showed the cause, which also lies under note 33. Both gate clocks
 are parked low, and the branch whose pump node was low at the park keeps
@@ -604,7 +604,7 @@ other node falls back to IN, so that branch's output switch sees the stage
 step plus a, where running it sees about a. That needs
 a at most 1.1 VDD less the step, 0.48 V at fast with a 0.97 V step, while a
 start without the backflow of note 33 needs a above the step less |Vtp|,
-about 0.6 V there. A fix must leave both pump nodes of a stage at one level
+about 0.6 V there (an estimate, with |Vtp| taken as about 0.35 V at fast). A fix must leave both pump nodes of a stage at one level
 while parked, or make the first edge after a park lower the node that rests
 on OUT. reenable_gate_source, _drain and _well, clock_pause_stress and
 rest_state stay in signoff/pending.
