@@ -10,9 +10,11 @@ CELLS           := ckdrv softstart dbl stage divider comp
 XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS        := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists layouts test pytest signoff startup stage-stress crossings clean
+COSIM           := build/logic/tmode.vvp
 
-all: netlists layouts
+.PHONY: all netlists layouts cosim test pytest signoff startup stage-stress crossings clean
+
+all: netlists layouts cosim
 
 include layout/layout.mk layout/rules.mk
 
@@ -38,6 +40,15 @@ build/save/macro.spice: $(NETLISTS) netlist/kanboost.spice netlist/det.spice ben
 	    --netlist netlist/kanboost.spice --netlist netlist/det.spice \
 	    --instance "xmacro clk en vref vout trip vdd 0 kanboost" > $@
 
+# ---- logic in the macro runs ----------------------------------------------
+# The start-up bench runs tmode in Icarus through ngspice's d_cosim.
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/tmode.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
 # ---- layouts ---------------------------------------------------------------
 
 layouts: layout-stage layout-dbl
@@ -45,12 +56,12 @@ layouts: layout-stage layout-dbl
 # ---- tests -----------------------------------------------------------------
 # Every configuration runs, and the target fails after the last if any failed.
 
-test: netlists layouts pytest rules signoff
+test: netlists layouts cosim pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layouts
+signoff: netlists layouts cosim
 	@status=0; \
 	for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	    signoff run $$config || status=1; \
@@ -60,7 +71,7 @@ signoff: netlists layouts
 # ---- main job --------------------------------------------------------------
 
 # The plot is written even when a row misses, and the target then fails.
-startup: netlists layouts
+startup: netlists layouts cosim
 	@status=0; signoff sim $(CONFIG) startup --corner tt || status=$$?; \
 	$(PYTHON) benches/plot_startup.py build/signoff/kanboost.sim.startup doc/startup_tt.png || status=1; \
 	exit $$status

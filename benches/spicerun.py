@@ -132,6 +132,7 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"])
     # The corner's models, temperature and supply come from the header.
     title, body = corner_free(ROOT / argv[0])
+    body = body.replace("$ROOT", str(ROOT))
     deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{body}\n.end\n")
     spiceinit(folder)
