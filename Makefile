@@ -12,7 +12,7 @@ NETLISTS        := $(CELLS:%=build/netlist/%.spice)
 
 COSIM           := build/logic/tmode.vvp
 
-.PHONY: all netlists layouts cosim test pytest signoff startup stage-stress crossings clean
+.PHONY: all netlists layouts cosim test pytest signoff startup stage-stress datasheet-plots crossings clean
 
 all: netlists layouts cosim
 
@@ -78,6 +78,12 @@ startup: netlists layouts cosim
 
 stage-stress: netlists
 	$(PYTHON) benches/stage_stress.py
+
+# ---- datasheet plots -------------------------------------------------------
+# From the spec folder of a whole sign-off run, outside CI.
+
+datasheet-plots:
+	$(PYTHON) benches/plot_datasheet.py build/signoff/kanboost/spec --out doc
 
 # ---- crossings -------------------------------------------------------------
 # Each block's shortest bench at the crossings of the specification's ranges,
