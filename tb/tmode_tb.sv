@@ -191,7 +191,7 @@ module tmode_tb;
         sample(k + LATENCY - 1);
         expect_trip_at(k);
         if (pass !== 1'b0)
-            note($sformatf("PASS high %0d edges after the trip", LATENCY - 1));
+            note("PASS high before the latch edge");
         sample(k + LATENCY);
         expect_outputs("at latch", expected_count(k), expected_pass(k));
         sample(last);
