@@ -10,13 +10,11 @@ CELLS           := ckdrv softstart dbl stage divider comp
 XSCHEMRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS        := $(CELLS:%=build/netlist/%.spice)
 
-COSIM           := build/logic/tmode.vvp
-
 .PHONY: all netlists layouts cosim test pytest signoff startup stage-stress datasheet-plots crossings clean
 
 all: netlists layouts cosim
 
-include layout/layout.mk layout/rules.mk
+include layout/layout.mk layout/rules.mk rtl/logic.mk
 
 # ---- netlists --------------------------------------------------------------
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
@@ -43,11 +41,7 @@ build/save/macro.spice: $(NETLISTS) netlist/kanboost.spice netlist/det.spice ben
 # ---- logic in the macro runs ----------------------------------------------
 # The start-up bench runs tmode in Icarus through ngspice's d_cosim.
 
-cosim: $(COSIM)
-
-$(COSIM): rtl/tmode.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+cosim: logic-vvp
 
 # ---- layouts ---------------------------------------------------------------
 
@@ -56,7 +50,7 @@ layouts: layout-stage layout-dbl
 # ---- tests -----------------------------------------------------------------
 # Every configuration runs, and the target fails after the last if any failed.
 
-test: netlists layouts cosim pytest rules signoff
+test: netlists layouts cosim pytest logic-lint rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
