@@ -41,8 +41,9 @@ det           divider from VOUT (tap at VOUT/6) and comparator against VREF,
 2. Ports
 --------
 
-The macro's ports are listed below. TM, COUNT and PASS belong to the
-test-mode logic, which is not part of this netlist yet.
+The macro's ports are listed below. TM, RST_N, COUNT and PASS belong to the
+test-mode logic (rtl/tmode.sv, section 3.7), which is synthesised on its own
+and runs in Icarus beside the analog netlist in the start-up bench.
 
 ==========  ====  =========================================================
 port        dir   description
@@ -53,6 +54,10 @@ VREF        in    0.6 V bench reference
 VOUT        out   pump output, up to 5 VDD
 TRIP        out   detector output, high when VOUT is above 3.6 V
 VDD, VSS    -     1.08 to 1.32 V supply and ground
+TM          in    test mode select, sampled when EN rises
+RST_N       in    asynchronous reset of the test-mode logic, low active
+COUNT[7:0]  out   cycles from EN to TRIP, saturating at 255
+PASS        out   high when TRIP came within 240 cycles
 ==========  ====  =========================================================
 
 3. Blocks
@@ -240,6 +245,19 @@ GA's wiring sets the gate swing at slow (doc/failures.rst, note 23). In
 dbl the weakly driven nets (parked, parked_b, the keeper nodes) and the
 bootstrapped aux_a and aux_b run beside VSS shields, so each couples at
 most 2 fF to any switching net (doc/failures.rst, note 24).
+
+3.7 Test-mode logic (tmode)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When EN rises with TM high, tmode counts CLK cycles until TRIP is seen high,
+saturates at 255 and latches the count with PASS, which is set for a trip
+within 240 cycles. EN, TM and TRIP each pass through a two-flop
+synchroniser, so the latencies of EN and TRIP cancel, and a TRIP that rises
+between the k-th and (k+1)-th CLK edge after EN latches k. A TRIP already
+high at arming latches COUNT 0 and PASS 0. The EN synchroniser resets as if
+EN were high, so a reset released in the middle of a start-up cannot arm a
+count on a half-charged output. The register-level behaviour is tabled in
+section 7 of doc/datasheet.rst.
 
 4. Budgets
 ----------
