@@ -14,7 +14,7 @@ NETLISTS        := $(CELLS:%=build/netlist/%.spice)
 
 all: netlists layouts cosim
 
-include layout/layout.mk layout/rules.mk rtl/logic.mk
+include layout/layout.mk layout/rules.mk rtl/logic.mk flow/flow.mk
 
 # ---- netlists --------------------------------------------------------------
 # xschem exits 1 with no netlist when HOME has no .xschem folder.
