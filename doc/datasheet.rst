@@ -237,7 +237,14 @@ dbl     259.2 x 148.1     636.9         two 4 x 3 arrays, phase A the mirror
 
    Figure 5. Doubler layout.
 
-LAYOUT_TMODE
+The test-mode logic goes through the kit's stock OpenROAD flow
+(flow/run_flow.py, make flow), timed on the routed design at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+It holds 93 cells, 17 of them flip-flops, on a die of 100.9 x 100.9 um.
+
+.. figure:: tmode_layout.png
+
+   Figure 6. Routed test-mode logic (make flow-png).
 
 10. Open items
 --------------

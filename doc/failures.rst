@@ -608,3 +608,28 @@ about 0.6 V there (an estimate, with |Vtp| taken as about 0.35 V at fast). A fix
 while parked, or make the first edge after a park lower the node that rests
 on OUT. reenable_gate_source, _drain and _well, clock_pause_stress and
 rest_state stay in signoff/pending.
+
+37. Test-mode count one short, and re-armed by a reset release
+--------------------------------------------------------------
+
+The first cut of tmode cleared the count at arming and added one on every
+later edge, so a trip between the k-th and (k+1)-th CLK edge after EN
+latched k - 1, and a trip at 241 cycles passed. Its EN synchroniser also
+reset low, so a reset released with EN still high looked like an EN rise
+and armed a new count on a half-charged output (COUNT 46, PASS 1 in the
+reset-mid-count case). The self-checking bench failed 14 of its 20 cases on
+it (tb/run_logic.py). The count now starts at 1 at arming, and the EN
+synchroniser and its edge flop reset as if EN were high, so only an EN rise
+seen after reset arms a count. The bench then gave no failures.
+
+38. Test mode latched nothing beside the macro
+----------------------------------------------
+
+The first co-simulation of tmode in ngspice (d_cosim with Icarus) kept
+COUNT and PASS at 0 through a trip 76 cycles after EN, where Icarus alone
+latched the count. The input bridges had a band between 0.4 and 0.8 V in
+which they give an unknown level, so every CLK edge reached the logic as two
+rising edges (0 to X and X to 1) and the EN edge as an unknown, which left
+the arming flop unknown and the count never armed (hand deck of tmode with
+bench sources). The bridges of the start-up bench now switch at VDD/2 with
+no unknown band.
