@@ -51,16 +51,27 @@ module kanboost_model #(
     // ---- pump --------------------------------------------------------------
     // VOUT moves toward the Thevenin level of pump, divider and load with
     // tau = Rth (CL + N Cp), updated exactly at every clock edge.
+    // Each output switch has the other pump node on its gate, so it stays off
+    // until the pump clock amplitude passes VSWITCH, and below that the chain
+    // is open and the sink holds VOUT at 0 V, as in the start-up bench. The
+    // value is not fitted. It puts the model's 10-90% rise and trip cycle
+    // near the start-up bench's at all three corners, where a chain that
+    // conducted from zero amplitude rose from about VDD and took 42 to 44 us.
+    localparam real VSWITCH = 0.54;
+
     always @(clk) begin
-        real dt, voc_now, g, v_inf, tau;
+        real dt, voc_now, g_pump, g, v_inf, tau;
 
         dt      = ($realtime - t_last) * 1.0e-9;
         t_last  = $realtime;
         voc_now = VDD + amplitude * (VOC - VDD);
-        g       = 1.0 / ROUT + 1.0 / RDIV;
-        v_inf   = (voc_now / ROUT - ILOAD) / g;
-        tau     = (CL + CPUMP) / g;
+        g_pump  = (amplitude * VDD > VSWITCH) ? 1.0 / ROUT : 0.0;
+        g       = g_pump + 1.0 / RDIV;
+        v_inf   = (voc_now * g_pump - ILOAD) / g;
+        tau     = (CL + (g_pump > 0.0 ? CPUMP : 0.0)) / g;
         v       = v_inf + (v - v_inf) * $exp(-dt / tau);
+        if (v < 0.0)
+            v = 0.0;
         vout    = v;
     end
 
