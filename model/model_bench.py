@@ -27,8 +27,8 @@ LIMITS = ROOT / "signoff" / "kanboost.limits.toml"
 
 PERIOD = 250e-9
 STAGES = 4
-LOADS = (2.5e-6, 10e-6)
-TRIP_CURRENT_LEVEL = 3.6
+LOADS = {"chain_2u5": 2.5e-6, "chain_10u": 10e-6}
+DIVIDER_LEVEL = 3.6
 ENABLE = 4 * PERIOD
 RAMP_CYCLES = 230
 BLOCK_MINUTES = 20
@@ -111,12 +111,12 @@ def pump_capacitance(folder, header, netlist):
 def chain(folder, header, netlist):
     """Open-circuit level and output resistance of four stages with bench clocks."""
     levels = []
-    for load in LOADS:
-        label = f"{load * 1e6:g}".replace(".", "u")
-        output = simulate(folder / f"chain_{label if 'u' in label else label + 'u'}", "chain_load",
+    for name, load in LOADS.items():
+        output = simulate(folder / name, "chain_load",
                           deck(ROOT / "model" / "chain_load.sp", header, netlist, iload=f"{load:g}"))
         levels.append(model_fit.figure(output, "vout_mean_v"))
-    open_circuit, resistance = model_fit.thevenin(LOADS[0], levels[0], LOADS[1], levels[1])
+    load_a, load_b = LOADS.values()
+    open_circuit, resistance = model_fit.thevenin(load_a, levels[0], load_b, levels[1])
     return open_circuit, resistance, levels
 
 
@@ -138,7 +138,7 @@ def detector(folder, header, netlist):
     current = model_fit.figure(output, "idiv_ua") * 1e-6
     if current <= 0:
         raise BenchError("the divider current is not positive")
-    return trip, TRIP_CURRENT_LEVEL / current
+    return trip, DIVIDER_LEVEL / current
 
 
 def model_run(folder, parameters):
