@@ -53,10 +53,11 @@ module kanboost_model #(
     // tau = Rth (CL + N Cp), updated exactly at every clock edge.
     // Each output switch has the other pump node on its gate, so it stays off
     // until the pump clock amplitude passes VSWITCH, and below that the chain
-    // is open and the sink holds VOUT at 0 V, as in the start-up bench. The
-    // value is not fitted. It puts the model's 10-90% rise and trip cycle
-    // near the start-up bench's at all three corners, where a chain that
-    // conducted from zero amplitude rose from about VDD and took 42 to 44 us.
+    // is open and the sink holds VOUT at 0 V, as in the start-up bench.
+    // VSWITCH is not fitted per corner. It was chosen against the start-up
+    // bench at the three corners, whose rise and trip cycle the model then
+    // meets within 8% and 11%. A chain that conducted from zero amplitude
+    // rose from about VDD and took 42 to 44 us.
     localparam real VSWITCH = 0.54;
 
     always @(clk) begin
