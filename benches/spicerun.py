@@ -127,11 +127,17 @@ def main(argv):
     # benches, whose repeat would otherwise run past their minutes.
     paired = bool(argv) and argv[0] == "--paired"
     argv = argv[1:] if paired else argv
+    # --typical adds a netlist fragment at the typical corner only.
+    typical = None
+    if len(argv) > 1 and argv[0] == "--typical":
+        typical, argv = ROOT / argv[1], argv[2:]
     if not argv:
         raise RunError("name the deck")
     folder = Path(os.environ["SIGNOFF_DIR"])
     # The corner's models, temperature and supply come from the header.
     title, body = corner_free(ROOT / argv[0])
+    if typical and os.environ["SIGNOFF_CORNER"] == "tt":
+        body += "\n" + inline(typical)
     body = body.replace("$ROOT", str(ROOT))
     deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{body}\n.end\n")

@@ -18,6 +18,27 @@ STAGES = [f"xmacro.xst{number}" for number in range(1, 5)]
 START = 2e-6
 
 
+# tmode's outputs, as 1 V bits from the co-simulation at typical
+COUNT_BITS = [f"v(c{bit})" for bit in range(8)]
+
+
+def test_mode(path):
+    """COUNT and PASS latched at the end of a run, or None where the run
+    carries no test-mode logic."""
+    plot = rawfile.read(path)[0]
+    names = COUNT_BITS + ["v(pass)"]
+    present = [name in plot for name in names]
+    if not any(present):
+        return None
+    if not all(present):
+        raise stress.StressError(f"{path} holds only some of the test-mode outputs")
+    levels = [float(plot[name][-1]) for name in names]
+    if any(min(abs(level), abs(level - 1.0)) > 0.05 for level in levels):
+        raise stress.StressError(f"a test-mode output of {path} ends between its levels: {levels}")
+    bits = [round(level) for level in levels]
+    return sum(bit << number for number, bit in enumerate(bits[:8])), bits[8]
+
+
 def main(raws):
     # The gate swing needs the gate clocks at full swing at the end of the
     # run, which a run that restarts from park near its end does not give.
@@ -36,7 +57,12 @@ def main(raws):
             arguments += ["--stage", stage]
     if not stress_only:
         arguments += ["--gate-line", "xmacro.gpa", "ga", "--gate-line", "xmacro.gpb", "gb"]
-    return stress.main(arguments)
+    status = stress.main(arguments)
+    latched = test_mode(folder / raws[0])
+    if latched:
+        print(f"tm_count = {latched[0]}")
+        print(f"tm_pass = {latched[1]}")
+    return status
 
 
 if __name__ == "__main__":
