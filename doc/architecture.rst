@@ -259,6 +259,20 @@ EN were high, so a reset released in the middle of a start-up cannot arm a
 count on a half-charged output. The register-level behaviour is tabled in
 section 7 of doc/datasheet.rst.
 
+3.8 Behavioural model
+~~~~~~~~~~~~~~~~~~~~
+
+The real-number model (model/kanboost_model.sv) steps at every CLK edge. The
+pump clock amplitude follows the soft-start law a(n) = min(1, GAIN (1 -
+exp(-(n - NDELAY)/NSS))) in cycles after EN. Above a switch threshold
+VSWITCH of a VDD, VOUT moves toward the Thevenin level of the pump (VDD +
+a (VOC - VDD) behind ROUT), the divider and the load, with tau = Rth (CL +
+N Cp). Below it the chain is open, because each output switch has the other
+branch's pump node on its gate, and the sink holds VOUT at 0 V. TRIP rises
+at the fitted trip point. VSWITCH is 0.54 V at every corner and is not
+fitted per corner (doc/failures.rst, note 39). The fit and its parameters
+are in section 8 of doc/datasheet.rst.
+
 4. Budgets
 ----------
 
@@ -287,7 +301,8 @@ project's own rows. Figures print as name = value.
 bench                what it runs
 ===================  =====================================================
 startup              the whole macro from rest, EN rising after 12 cycles,
-                     50 pF and 5 uA, to steady state; rise, trip cycles,
+                     50 pF and 5 uA, to steady state, with tmode in Icarus
+                     beside it at tt (COUNT and PASS); rise, trip cycles,
                      stress peaks from the end of the supply ramp, S and
                      the least IN - GA per stage, the largest forward bias
                      of a p+ junction into its well, the bypass state at
@@ -327,6 +342,17 @@ stage_chain          four extracted stages with bench clocks into 50 pF
                      and 5 uA, 100 cycles, least output over the last 20
 dbl_block            the extracted dbl with bench clocks into four stage
                      gate loads, 60 cycles, GPA swing over the last 20
+model                per corner: four extracted stages with bench clocks
+                     at 2.5 and 10 uA (VOC, ROUT), the soft-start cell's
+                     RAIL once a cycle (NSS, GAIN, NDELAY), the detector
+                     (VTRIP, RDIV), the model in Icarus at 5 uA against
+                     the whole macro preset at 5 uA; loaded error and
+                     fitted parameters
+logic                tmode and the model in Icarus, 20 sequences checked
+                     against the bench's own count, and the reset test
+flow                 tmode through the kit's stock OpenROAD flow, the
+                     routed design timed at the slow and fast Liberty
+                     corners with a 5% derate, route violations
 stage stress         stage 2 of stage_block's chain on the schematic
                      stage, every net of its devices saved, judged over
                      the last 20 of 100 cycles at every corner, fails above

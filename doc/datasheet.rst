@@ -126,19 +126,23 @@ the end of the supply ramp on. The stress peak at slow comes on stage 2 at the
 soft start's bypass hand-over, and at fast on the doubler's output PMOS.
 
 The test mode in the whole macro, the model and the logic are judged as
-below. Each row names its run.
+below. The start-up figures come from signoff sim of the start-up bench at
+tt on commit 5ab1db6 (tmode in Icarus beside the macro, extracted stage and
+dbl), the model's from signoff sim of the model bench at each corner on
+commits 6ddb959 (tt) and 6b2bfc9 (slow, fast), and the logic and flow
+figures from tb/run_logic.py on 9f74452 and flow/run_flow.py on e4f21fc.
 
 ========================  ==================  ==========================================  ==============
 row                       limit               figure                                      bench
 ========================  ==================  ==========================================  ==============
-test-mode COUNT           1 to 240 cycles     MODEL_COUNT_TT                              startup
-test-mode PASS            1                   MODEL_PASS_TT                               startup
-model agreement           at most 80 mV       MODEL_AGREEMENT                             model
+test-mode COUNT           1 to 240 cycles     107 at tt (trip at 107.22 cycles)                              startup
+test-mode PASS            1                   1 at tt                               startup
+model agreement           at most 80 mV       17.1 mV slow, 0.4 mV tt, 0.6 mV fast                             model
 test-mode bench           0 failures          0 of 20 cases (Icarus)                      logic
 reset test                0 unknown outputs   0 of 9 output bits (Icarus)                 logic
-setup slack               at least 0 ns       FLOW_SETUP                                  flow
-hold slack                at least 0 ns       FLOW_HOLD                                   flow
-route violations          0                   FLOW_ROUTE                                  flow
+setup slack               at least 0 ns       24.21 ns (slow, recovery of RST_N)                                  flow
+hold slack                at least 0 ns       0.104 ns (fast)                                   flow
+route violations          0                   0                                  flow
 ========================  ==================  ==========================================  ==============
 
 6. Start-up and stress
@@ -210,7 +214,63 @@ tb/tmode_reset_tb.sv checks that no output is unknown after reset.
 8. Behavioural model
 --------------------
 
-MODEL_SECTION
+The model (model/kanboost_model.sv) is a real-number SystemVerilog model of
+pump and detector, used by the test-mode bench and fitted at each corner by
+the model bench (model/model_bench.py). It updates at every CLK edge.
+
+The soft start sets the pump clock amplitude, as a fraction of VDD, after n
+clock cycles with EN high:
+
+::
+
+   a(n) = min(1, GAIN (1 - exp(-(n - NDELAY) / NSS)))
+
+The pump is open while a VDD is at or below VSWITCH, because each output
+switch has the other branch's pump node on its gate. Above it, VOUT moves
+toward the Thevenin level of pump, divider and load with
+
+::
+
+   Voc(a) = VDD + a (VOC - VDD)
+   G      = 1/ROUT + 1/RDIV
+   V_inf  = (Voc(a)/ROUT - ILOAD) / G
+   tau    = (CL + CPUMP) / G
+
+and TRIP is high while VOUT x 0.6 V / VTRIP is above VREF. While EN is low
+the cycle count falls by one each cycle, so the amplitude ramps down.
+
+VOC and ROUT come from four extracted stages with bench clocks at 2.5 and
+10 uA, CPUMP is four times one branch's pump capacitance as simulated,
+NSS, GAIN and NDELAY come from the soft-start cell's RAIL sampled once a
+cycle, and VTRIP and RDIV from the detector bench. The model's loaded
+output at 5 uA is compared with the whole macro preset at 5 uA, a load not
+used in the fit. The fitted parameters are listed below (signoff sim of the
+model bench, 6ddb959 at tt and 6b2bfc9 at slow and fast).
+
+=========================  ==========  ==========  ==========
+parameter                  slow        tt          fast
+=========================  ==========  ==========  ==========
+VOC (V)                    5.377       5.957       6.553
+ROUT (kOhm)                55.97       40.25       36.57
+CPUMP (pF)                 43.33       48.13       52.93
+NSS (cycles)               120.3       122.6       124.3
+GAIN                       1.178       1.192       1.193
+NDELAY (cycles)            0.05        0.05        -1.29
+VTRIP (V)                  3.605       3.602       3.598
+RDIV (MOhm)                7.98        6.00        3.93
+model VOUT at 5 uA (V)     5.0611      5.7171      6.3113
+macro VOUT at 5 uA (V)     5.0440      5.7175      6.3107
+error (mV)                 17.1        0.4         0.6
+model rise (us)            29.7        29.8        31.7
+model trip (cycles)        127.5       100.0       85.5
+=========================  ==========  ==========  ==========
+
+VSWITCH is 0.54 V at every corner. It is not fitted from a block run but
+was chosen against the start-up bench, whose rise (29.9, 30.3 and 34.3 us)
+and trip (142.8, 107.2 and 84.7 cycles) the model meets within 8% and 11%.
+The fitted ROUT at slow is held to at most 70 kOhm (model_rout row), and a
+stage with both pump capacitors at half size gives 89.97 kOhm there
+(make model-rout on a copy of 6b2bfc9 with the planted fault).
 
 9. Layout
 ---------

@@ -633,3 +633,19 @@ rising edges (0 to X and X to 1) and the EN edge as an unknown, which left
 the arming flop unknown and the count never armed (hand deck of tmode with
 bench sources). The bridges of the start-up bench now switch at VDD/2 with
 no unknown band.
+
+39. Model output rose from the supply at zero pump amplitude
+------------------------------------------------------------
+
+The first model let the chain conduct from zero pump amplitude, so VOUT
+started from about VDD at EN and its 10 to 90% rise took 42 to 44 us, over
+the 40 us limit, where the transistors rise in 29.9 to 34.3 us (start-up
+bench, CI-6). The transistor start-up holds VOUT at 0 V until RAIL reaches
+about 0.3 VDD, because each output switch has the other branch's pump node
+on its gate and stays off until the pump clock amplitude passes its
+threshold. The model now keeps the chain open while the amplitude is at or
+below VSWITCH = 0.54 V, and its rise and trip cycle then fall within 8% and
+11% of the transistors' at every corner (signoff sim of the model bench,
+6ddb959 and 6b2bfc9). VSWITCH is one value chosen against the start-up
+bench, not fitted from a block run at each corner, and is listed in
+signoff/pending (model_switch_threshold).

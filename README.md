@@ -38,9 +38,11 @@ The table below gives every locked row of the specification and the rows of
 the project's own. The stage and the doubler are drawn, so every macro
 bench simulates their extracted netlists (capacitance only) with the other
 cells as schematics, which carry the kit's junction estimates and estimated
-wire loads. CI-5 is the clean-clone `.ci/run` of commit b75631e on 8 cores
-(91 minutes, SIGNOFF OPEN). Every figure below comes from it, except
-where its row names a later run.
+wire loads. CI-6 is the clean-clone `.ci/run` of commit 37e610c on 8 cores
+(86.7 minutes, SIGNOFF OPEN), which gave the same figures as CI-5 (b75631e).
+Every figure below comes from it, except where its row names another run.
+The datasheet, `doc/datasheet.rst`, gives the same results with the model's
+fitted parameters, the test mode's registers and the layouts.
 
 | row | limit | figure | view | run |
 |---|---|---|---|---|
@@ -74,7 +76,14 @@ where its row names a later run.
 | divider_current | at most 1 uA | 0.600 uA tt, 0.451 uA slow, 0.916 uA fast | schematic | trip |
 | stage_chain_output (stage.toml) | at least 3.8 V | 5.751 V tt, 5.099 V slow, 6.365 V fast | extracted stage | stage_chain |
 | dbl_gate_swing (dbl.toml) | at least 1.9 VDD | 1.985 tt, 1.984 slow, 1.986 fast | extracted dbl | dbl_block |
-| model_agreement, logic and flow rows | see the specification | not built yet | - | - |
+| model_agreement | at most 80 mV | 17.1 mV slow, 0.4 mV tt, 0.6 mV fast | model against extracted stage and dbl | model (signoff sim, 6ddb959 tt, 6b2bfc9 slow and fast) |
+| model_rout (own) | at most 70 kOhm, slow | 55.97 kOhm | extracted stage | model (signoff sim, 6b2bfc9) |
+| logic_bench | 0 failures | 0 of 20 cases | RTL and model | logic (tb/run_logic.py, 9f74452) |
+| logic_reset | 0 unknown outputs | 0 of 9 output bits | RTL | logic (tb/run_logic.py, 9f74452) |
+| setup_slack | at least 0 ns | 24.21 ns (slow, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
+| hold_slack | at least 0 ns | 0.104 ns (fast, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
+| route_violations | 0 | 0 | routed tmode | flow (flow/run_flow.py, e4f21fc) |
+| startup_count, startup_pass (own) | 1 to 240 cycles; 1, tt | 107 (trip at 107.22 cycles); 1 | extracted stage and dbl, tmode in Icarus | startup (signoff sim, 5ab1db6, tt) |
 
 The stress peaks of the start-up come on stage 2 at the bypass hand-over at
 slow and tt and on the doubler's MOBP at fast, where each pump clock edge
@@ -95,9 +104,10 @@ make startup
 ```
 
 The tests, which `.ci/run` calls, draw the stage and the doubler
-(`layout/layout.mk`), run the pytest tests of the measurement and rule code,
-measure the project's own layout rules on both layouts (`make rules`), and
-then run the sign-off of `signoff/stage.toml`, `signoff/dbl.toml` and
+(`layout/layout.mk`), compile the test-mode logic for the co-simulation, run
+the pytest tests of the measurement and rule code, lint the logic
+(`make logic-lint`), measure the project's own layout rules on both layouts
+(`make rules`), and then run the sign-off of `signoff/stage.toml`, `signoff/dbl.toml` and
 `signoff/kanboost.toml`, in that order:
 
 ```
@@ -106,13 +116,20 @@ make test
 
 Outside CI, `make stage-stress` judges stage 2 of the four-stage chain of
 `benches/stage_block.sp` at every corner (in CI it runs under the planted
-restore-gate fault), and `make crossings` runs each block's shortest bench
+restore-gate fault), `make logic-bench` runs the test-mode bench and reset
+test in Icarus, `make flow` runs the stock OpenROAD flow on the test-mode
+logic, `make model` runs the model bench at typical, `make model-rout` fits
+the output resistance at slow alone (in CI it runs under the planted
+capacitor fault), `make datasheet-plots` redraws the datasheet's plots from
+a whole sign-off run, and `make crossings` runs each block's shortest bench
 at the crossings of the specification's ranges.
 
 ## 4. Tools
 
-The project needs ngspice 45, xschem, Magic, the IHP SG13G2 kit under
-`PDK_ROOT`, GNU make and patch, Python 3.11 with numpy, pytest, matplotlib
+The project needs ngspice 45 with its d_cosim code model for Icarus, xschem,
+Magic, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the IHP
+SG13G2 kit under `PDK_ROOT`, GNU make and patch, Python 3.11 with numpy, pytest, matplotlib
 and the klayout module (`requirements.txt`), and `signoff`, the project's sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
