@@ -362,6 +362,13 @@ stage stress         stage 2 of stage_block's chain on the schematic
 The 5 uA load is a current sink with the compliance of a real one: it fades
 out below about 0.2 V instead of pulling the resting output negative.
 
+Five faults are planted, each a patch applied to a copy. A restore switch
+with its gate on A instead of IN fails the stage stress test, a stage well
+tied to the wrong node fails LVS of the drawn stage, both pump capacitors
+at half size fail the fitted output resistance at slow (model_rout), a
+counter that wraps instead of saturating fails the test-mode bench, and a
+clock period typed in microseconds fails the flow's setup slack.
+
 6. Departures from the specification's wording
 ----------------------------------------------
 

@@ -207,7 +207,12 @@ RST_N low                           COUNT and PASS clear at once; after
 ==================================  ==========================================
 
 COUNT counts up while the count runs, so it must be read once PASS has had
-three CLK edges to settle after TRIP. The bench tb/tmode_tb.sv runs each of
+three CLK edges to settle after TRIP. A TRIP that rises before the first CLK
+edge after EN is seen together with EN and reads as already high (COUNT 0,
+PASS 0). CLK must run and RST_N be released with EN low for at least three
+CLK edges before EN rises, and TM must be stable from two edges before EN
+rises until the count is latched. Otherwise tmode does not arm, and COUNT
+and PASS read 0, a fail. The bench tb/tmode_tb.sv runs each of
 these sequences around the real-number model of section 8, and
 tb/tmode_reset_tb.sv checks that no output is unknown after reset.
 

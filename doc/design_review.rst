@@ -651,3 +651,109 @@ answer also says how the unchanged design fares.
      - minor
      - Not run at the crossings. It was measured at slow and fast only.
      - clock_loss_cases listed in signoff/pending
+
+10. Review of the test-mode logic, the model and their benches
+--------------------------------------------------------------
+
+The specification and doc/architecture.rst, with the new sections on the
+test-mode logic (3.7), the behavioural model (3.8) and the model, logic and
+flow benches, were given to a fresh reviewer, who ran no simulation. Every
+number in the failing cases is the reviewer's estimate unless a run is
+named. The answers name what the benches as built do, which the plan did not
+describe in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by, result
+   * - L1
+     - PASS at the 240-cycle boundary depends on where EN falls within a
+       clock cycle, a one-cycle band, and a trip before the first edge
+       reads as TRIP high at arming. The model alone trips after about
+       87 to 121 cycles, so counts 239 to 241 and 255 are not reached.
+     - major
+     - PASS is kept as COUNT at most 240, the count of CLK edges between
+       EN and TRIP, as the plan states. The bench places trips at 1, 239,
+       240, 241 and 255 or more cycles by holding VREF high and dropping
+       it inside the chosen cycle, and checks each against its own edge
+       count. A trip before the first edge is treated as TRIP high at
+       arming, as datasheet section 7 now states.
+     - logic_bench, 0 failures of 20 cases (tb/run_logic.py, 9f74452)
+   * - L2
+     - EN dropped for a few cycles and raised again before park re-arms
+       the count while the output is still climbing, which can give a
+       false pass for a slow part.
+     - major
+     - Not fixed. Arming only from park needs ZERO into tmode, a change to
+       the logic and the macro's ports.
+     - tmode_rearm listed in signoff/pending
+   * - L3
+     - The model has no EN-low law of its own, so a re-enable follows
+       waveforms the macro never makes.
+     - major
+     - Partly answered. The model's cycle count falls by one each cycle
+       while EN is low, so the amplitude ramps down along the rising law
+       rather than with the soft start's 16-cycle constant, and below
+       VSWITCH VOUT discharges into the load and the divider. No re-enable
+       run compares model and macro.
+     - model_reenable listed in signoff/pending
+   * - L4
+     - VSWITCH is one value, not fitted from block runs at each corner.
+     - major
+     - Not fixed. It does not enter the loaded figure, where the amplitude
+       is 1. The rise and trip cycle of the model fall within 8% and 11%
+       of the transistors' (model bench, 6ddb959 and 6b2bfc9).
+     - model_switch_threshold listed in signoff/pending
+   * - L5
+     - tmode runs beside the macro at typical only, so the whole circuit
+       with its logic is not shown at slow and fast.
+     - major
+     - Not fixed. The co-simulation is not cheap: the start-up run at tt
+       took 773,497 time points and 3,937 s with it against 284,162 and
+       2,623 s without (signoff sim, 5ab1db6, against CI-6), because each
+       bridge crossing restarts the time step. CI already runs past its
+       30-minute aim.
+     - startup_count and startup_pass at tt; tmode_corners listed in
+       signoff/pending
+   * - L6
+     - The plan lists no logic fault and no circuit fault that moves a
+       model figure.
+     - major
+     - The configuration has both. counter_wraps (a counter that wraps)
+       fails logic_bench, and pump_caps_halved fails the fitted output
+       resistance row at slow (89.97 kOhm against at most 70). A flow
+       fault with the clock period typed in microseconds fails
+       setup_slack. The plan's verification section now lists them.
+     - the faults of signoff/kanboost.toml, run in CI
+   * - L7
+     - The order of reset, clock, TM and EN that tmode needs is not
+       stated. EN raised before the clock starts, or with the reset
+       release, gives no count.
+     - minor
+     - Stated in datasheet section 7. Both cases read as a fail (COUNT 0,
+       PASS 0), because the outputs reset to 0.
+     - datasheet section 7
+   * - L8
+     - The model's TRIP changes on a clock edge, so the count could be
+       decided by event order, and no TRIP pulse or chatter is ever
+       presented.
+     - minor
+     - The bench clocks the model 1 ns after tmode, so a trip never races
+       the sampling flop. The comparator's own chatter is judged on
+       transistors (trip_chatter, one edge with 20 mV of 4 MHz ripple).
+     - logic_bench; trip_chatter
+   * - L9
+     - RST_N has no reset synchroniser, so its release is an asynchronous
+       path into every flop, and the constraints of the flow are not
+       stated in the plan.
+     - minor
+     - The flow constrains EN, TM, TRIP and RST_N to a 25 ns maximum
+       delay (flow/constraint.sdc), and the worst setup slack it reports
+       is the recovery of RST_N, 24.21 ns at slow (flow/run_flow.py,
+       e4f21fc). No reset synchroniser was added.
+     - setup_slack; reset_release listed in signoff/pending
