@@ -48,11 +48,13 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
 
-def _start(folder, deck, step, name):
+def _start(folder, deck, step, name, niceness=0):
     (folder / name).write_text(TRAN.sub(lambda match: match[1] + step, deck, count=1))
     log = open(folder / f"{Path(name).stem}.log", "w")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    lower = (lambda: os.nice(niceness)) if niceness else None
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment,
+                               preexec_fn=lower)
     return process, log
 
 
@@ -94,8 +96,11 @@ def run_paired(folder, deck, name="run.sp"):
     shutil.rmtree(second, ignore_errors=True)
     second.mkdir()
     shutil.copy(folder / ".spiceinit", second / ".spiceinit")
+    # The second attempt runs at the lowest priority, so on a full machine it
+    # takes only what the first and the other benches leave idle, and it
+    # catches up only once the first has stopped.
     first_run = _start(folder, deck, MAX_STEPS[0], name)
-    second_run = _start(second, deck, MAX_STEPS[1], name)
+    second_run = _start(second, deck, MAX_STEPS[1], name, niceness=19)
     clean, text = _finish(folder, *first_run, name)
     if clean:
         second_run[0].kill()
