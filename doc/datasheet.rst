@@ -98,7 +98,8 @@ the extracted stage and dbl (capacitance only) and the other cells as
 schematics with junction areas and estimated wire loads. Unless a row names
 another, the run is CI-6, the clean-clone run of commit 37e610c on 8 cores
 (sign-off of signoff/kanboost.toml, SIGNOFF OPEN). The analog design has not
-changed since that run.
+changed since that run, and CI-7, the clean-clone run of d1ff0be, gave the
+same figures.
 
 ========================  ==================  =========  =========  =========  ==============
 row                       limit               slow       tt         fast       bench
@@ -131,6 +132,7 @@ tt on commit 5ab1db6 (tmode in Icarus beside the macro, extracted stage and
 dbl), the model's from signoff sim of the model bench at each corner on
 commits 6ddb959 (tt) and 6b2bfc9 (slow, fast), and the logic and flow
 figures from tb/run_logic.py on 9f74452 and flow/run_flow.py on e4f21fc.
+CI-7 gave the same figures for every row of this table.
 
 ========================  ==================  ==========================================  ==============
 row                       limit               figure                                      bench

@@ -41,6 +41,9 @@ cells as schematics, which carry the kit's junction estimates and estimated
 wire loads. CI-6 is the clean-clone `.ci/run` of commit 37e610c on 8 cores
 (86.7 minutes, SIGNOFF OPEN), which gave the same figures as CI-5 (b75631e).
 Every figure below comes from it, except where its row names another run.
+CI-7, the clean-clone run of d1ff0be (98.1 minutes, SIGNOFF OPEN), gave the
+same figures again, and the same figures as the hand runs named for the
+model, logic, flow and test-mode rows.
 The datasheet, `doc/datasheet.rst`, gives the same results with the model's
 fitted parameters, the test mode's registers and the layouts.
 
