@@ -68,8 +68,6 @@ if t_enable > 0 and t_trip > t_enable
   let trip_cycles = (t_trip - t_enable) * 4e6
   echo "trip_cycles = $&trip_cycles"
 end
-
-
 let bypass_closed = 0
 if done_end > vhalf
   let bypass_closed = 1
