@@ -17,12 +17,13 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
+import startup_post  # noqa: E402
 import stress  # noqa: E402
 
 CORNERS = ("slow", "tt", "fast")
 COLOURS = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
 PERIOD = 250e-9
-SCOPES = ["xmacro.xdbl"] + [f"xmacro.xst{number}" for number in range(1, 5)]
+SCOPES = ["xmacro.xdbl"] + startup_post.STAGES
 
 
 class PlotError(ValueError):
