@@ -22,6 +22,7 @@ P = dict(
     tail_w=6.0,
     bypass_w=120.0,
     header_w=10.0,
+    sink_ratio=16,
 )
 
 RHIGH_W = 0.8
@@ -120,6 +121,16 @@ def softstart(p=P):
     c.nmos("MNRP", "RAIL", "PARK", "VSS", 4.0, note="rail to VSS while parked")
     c.cmim_array("CRAIL", "RAIL", "VSS", p["rail_units"], note="34 pF, 10 pC edge droops 0.29 V")
     c.cpara("CWRAIL", "RAIL", "30f", note="300 um of wide Metal2 rail")
+
+    c.group("rail sink while ramping down")
+    # An unloaded chain draws nothing from RAIL and pushes charge back into
+    # it, so without a sink RAIL stays near VDD until the park drops it in
+    # one step. The sink copies the target branch, 28 to 86 uA over the
+    # corners once the target leads RAIL down. Twice as strong, RAIL outran
+    # the chain at fast and a stage's input switches locked off.
+    c.nmos("MNSKU", "RAIL", "up_b", "sink", 4.0, note="sink only while UP is low")
+    c.nmos("MNSK", "sink", "d1", "VSS", 2.0 * p["sink_ratio"], l=2.0, ng=p["sink_ratio"],
+           note="%d times MN1, off once the tail is parked" % p["sink_ratio"])
 
     c.group("rail sense")
     # RAIL over 3.75, as 4 of 15 units of 200 kOhm
