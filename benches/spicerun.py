@@ -19,6 +19,12 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 # run has no time limit of its own; the bench's minutes in the sign-off
 # configuration bound it.
 MAX_STEPS = ("7n", "5n", "3n")
+
+# The paired attempt runs beside the first at normal priority with a step
+# that costs about as much as 7 ns, so it ends in time when the first stops
+# late in the run.
+PAIRED_STEP = "4n"
+
 STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|singular matrix|no simulations run")
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$")
@@ -48,13 +54,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
 
-def _start(folder, deck, step, name, niceness=0):
+def _start(folder, deck, step, name):
     (folder / name).write_text(TRAN.sub(lambda match: match[1] + step, deck, count=1))
     log = open(folder / f"{Path(name).stem}.log", "w")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    lower = (lambda: os.nice(niceness)) if niceness else None
-    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment,
-                               preexec_fn=lower)
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     return process, log
 
 
@@ -96,11 +100,8 @@ def run_paired(folder, deck, name="run.sp"):
     shutil.rmtree(second, ignore_errors=True)
     second.mkdir()
     shutil.copy(folder / ".spiceinit", second / ".spiceinit")
-    # The second attempt runs at the lowest priority, so on a full machine it
-    # takes only what the first and the other benches leave idle, and it
-    # catches up only once the first has stopped.
     first_run = _start(folder, deck, MAX_STEPS[0], name)
-    second_run = _start(second, deck, MAX_STEPS[1], name, niceness=19)
+    second_run = _start(second, deck, PAIRED_STEP, name)
     clean, text = _finish(folder, *first_run, name)
     if clean:
         second_run[0].kill()
@@ -116,7 +117,7 @@ def run_paired(folder, deck, name="run.sp"):
                 shutil.move(str(item), str(folder / item.name))
         shutil.rmtree(second, ignore_errors=True)
         return text, 2
-    print(f"attempt 2 with maximum step {MAX_STEPS[1]} stopped, see {second / Path(name).with_suffix('.log').name}", file=sys.stderr)
+    print(f"attempt 2 with maximum step {PAIRED_STEP} stopped, see {second / Path(name).with_suffix('.log').name}", file=sys.stderr)
     (folder / f"{Path(name).stem}.attempt2.log").write_text(text)
     process, log = _start(folder, deck, MAX_STEPS[2], name)
     clean, text = _finish(folder, process, log, name)

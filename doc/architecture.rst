@@ -174,13 +174,24 @@ cycles. The pump clock amplitude therefore rises as an exponential in clock
 cycles that does not move with process or temperature. Once the target
 passes 0.8 of its final value, a 120 um bypass header is closed by a 0.2 uA
 pull-down on its gate over 20 to 40 cycles, so RAIL sits at VDD in steady
-state with no step above 0.02 VDD, and DONE rises. When UP falls the bypass
-opens at once. The pass PMOS can only source, so RAIL then falls only as
-fast as the pump draws on it, about 0.01 VDD per microsecond with the
-output up, and the target leads it down (doc/failures.rst, note 30). ZERO rises when the target
-falls below about 0.1 of its final value, which lets ckdrv park after EN
-falls. The regulator's phase margin with loads of 5 to 200 uA is given in
-the README (softstart_stability row).
+state with no step above 0.02 VDD, and DONE rises.
+
+When UP falls the bypass opens at once, the target falls with its 16-cycle
+time constant, and ZERO rises when the target falls below about 0.1 of its
+final value, which lets ckdrv park after about 35 cycles. The pass PMOS can
+only source, and an unloaded chain draws nothing from RAIL on the way down
+but returns charge into it. So while UP is low an NMOS sink, 16 times the
+amplifier's target branch, pulls RAIL down once the target leads it, with
+28, 49 and 86 uA at slow, tt and fast (26 uA at tt where RAIL is 3.75 times
+the target). RAIL then comes down as fast as the chain gives its charge back,
+and the macro parks with RAIL at 0.40 to 0.65 VDD unloaded instead of near
+VDD, which keeps the park step small. Each stage's input switch works only
+while its pump node's low level stays within about \|Vtp\| of IN, so RAIL
+must not fall faster than the chain, and a sink twice as strong let stage 1
+discharge ahead of stage 2 at fast (doc/failures.rst, note 40). The sink
+needs no park switch, because the amplifier's tail is off while parked. The
+regulator's phase margin with loads of 5 to 200 uA is given in the README
+(softstart_stability row).
 
 RAILD is fed by a PMOS header whose gate is stepped down by 1/40 of VDD
 once per cycle by a small switched capacitor, so the doubler rail comes up
@@ -308,9 +319,9 @@ startup              the whole macro from rest, EN rising after 12 cycles,
                      of a p+ junction into its well, the bypass state at
                      the end
 restart              the whole macro unloaded (50 pF and the divider) from
-                     rest to steady state, EN low, EN high again while the
-                     pump clock rail is about halfway down, and on to
-                     steady state; stress peaks
+                     rest to steady state, EN low, EN high again 3.5 us
+                     later with the pump clock rail still at 0.66 to 0.81
+                     of VDD, and on to steady state; stress peaks
 steady_unloaded      the whole macro, divider only, every pump node, VOUT
                      and the soft start preset, 120 cycles, read over the
                      last 20
@@ -324,6 +335,9 @@ clock_pause          the preset macro with CLK stopped for 10 us and 56
 disable_park         the preset macro into 5 uA with EN falling after 8
                      cycles and the clock running, 56 cycles through ZERO
                      to park; park, rails at the end and stress
+disable_unloaded     as disable_park with 50 pF and the divider only, 72
+                     cycles; park, RAIL and VOUT just before it, and
+                     stress
 park_reenable        as disable_park, with EN rising again at 14 us, 12 to
                      13 cycles into park with the output still charged,
                      and 56 cycles on; park before EN, run after it and

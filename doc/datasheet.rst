@@ -97,9 +97,11 @@ three corners. Every macro figure comes from the whole macro in ngspice with
 the extracted stage and dbl (capacitance only) and the other cells as
 schematics with junction areas and estimated wire loads. Unless a row names
 another, the run is CI-6, the clean-clone run of commit 37e610c on 8 cores
-(sign-off of signoff/kanboost.toml, SIGNOFF OPEN). The analog design has not
-changed since that run, and CI-7, the clean-clone run of d1ff0be, gave the
-same figures.
+(sign-off of signoff/kanboost.toml, SIGNOFF OPEN), and CI-7, the clean-clone
+run of d1ff0be, gave the same figures. The soft start has since gained a
+rail sink that acts only while EN is low (section 6), so of these rows only
+the restart rows have new runs, signoff sim at slow and tt and a hand run of
+the restart deck with a 4 ns step at fast, on the cells of 681d906.
 
 ========================  ==================  =========  =========  =========  ==============
 row                       limit               slow       tt         fast       bench
@@ -111,7 +113,7 @@ trip from EN              at most 240 cycles  142.8      107.2      84.7       s
 gate-source peak          at most 1.1 VDD     1.092      1.055      1.065      startup
 gate-drain peak           at most 1.1 VDD     1.092      1.055      1.053      startup
 gate-well peak            at most 1.1 VDD     1.092      1.054      1.052      startup
-restart gate-source       at most 1.1 VDD     1.064      1.052      1.065      restart
+restart gate-source       at most 1.1 VDD     1.064      1.051      1.065      restart
 restart gate-drain        at most 1.1 VDD     1.063      1.051      1.036      restart
 restart gate-well         at most 1.1 VDD     1.059      1.056      1.057      restart
 trip point, 40 samples    3.48 to 3.72 V      3.595 to   3.586 to   3.581 to   trip
@@ -168,6 +170,14 @@ Before EN the largest gate voltage is the supply itself, across the parked
 devices. The peak just after EN comes while the gate clocks come up over 16
 to 24 cycles, and the late rise at slow is the bypass header taking over RAIL
 from the regulator.
+
+When EN falls with the clock running, the bypass opens, the soft start
+ramps the pump clock rail down and the macro parks after about 35 cycles. A
+sink in the soft start brings RAIL down with the chain, so the macro parks
+with RAIL at 0.40 to 0.65 VDD even with the output unloaded, and the park
+step stays small. From EN low through park every device stays within 1.084
+VDD with 5 uA and within 1.065 VDD with 50 pF and the divider only
+(disable_park and disable_unloaded, signoff sim on the cells of 681d906).
 
 Figure 3 gives the trip point referred to the output over 40 mismatch
 samples at each corner (trip bench, CI-6).
@@ -325,7 +335,7 @@ row (own)              limit           best figure
 forward_bias           at most 0.3 V   0.971 V slow, 0.882 V tt, 0.855 V fast
 clock_pause_stress     at most 1.1     1.322 slow, 1.379 tt, 1.403 fast
                        VDD
-reenable gate-source,  at most 1.1     1.080 slow, 1.205 tt, 1.203 fast
+reenable gate-source,  at most 1.1     1.084 slow, 1.211 tt, 1.067 fast
 drain and well         VDD
 =====================  ==============  ======================================
 

@@ -757,3 +757,69 @@ describe in full.
        is the recovery of RST_N, 24.21 ns at slow (flow/run_flow.py,
        e4f21fc). No reset synchroniser was added.
      - setup_slack; reset_release listed in signoff/pending
+
+11. Review of the rail sink on the way down
+-------------------------------------------
+
+The fault in the first row was found after the plan was built. The
+specification and doc/architecture.rst with the rail sink were then given
+to a fresh reviewer, who ran a simplified chain deck of its own (the kit's
+devices in the stages, ideal clocks and a behavioural rail) and no bench
+of the project. Its numbers are estimates unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by, result
+   * - D1
+     - Unloaded disable parks with RAIL at 0.85 to 0.87 VDD, and the park step
+       gives 1.263 VDD at slow.
+     - blocker
+     - Rail sink of 16 times the target branch while UP is low.
+     - disable_unloaded rows, within 1.065 VDD
+   * - D2
+     - A clock lost with the output unloaded, with EN high or early in the
+       ramp-down, parks with RAIL at 0.85 to 1.0 VDD, and stage 4 reaches
+       1.18 VDD at fast and 1.36 VDD at slow in the reviewer's deck.
+     - major (estimate)
+     - Not changed. The sink acts only while UP is low and the clock runs,
+       and the clock-loss park is the open case of failures note 34.
+     - clock_loss_cases and clock_pause_stress listed in signoff/pending
+   * - D3
+     - The sink current is not bounded over corners, and at fast it may
+       come within 10% of the strength that locked the chain.
+     - major (estimate)
+     - Measured on the cell alone: 28, 49 and 86 uA at slow, tt and fast.
+       At fast the 24-times sink (about 129 uA) passed and the 32-times
+       sink (about 172 uA) locked, both run at fast. A switched-capacitor
+       sink would need about 15 pF for 49 uA and was not tried.
+     - disable_unloaded and disable_park rows at every corner
+   * - D4
+     - With UP low the pass and the sink act in push-pull, and the
+       stability bench covers UP high only.
+     - minor
+     - A hand run of the stability deck with UP low at -40, 0 and 50 uA
+       gave at least 65.3 deg at tt, 74.3 at slow and 67.9 at fast. At
+       slow the sink cannot take 40 uA, so that point has no crossing.
+       Not added to CI.
+     - none in CI
+   * - D5
+     - The restart bench re-enables with RAIL well above half, and EN
+       rising just before ZERO restarts from RAIL at 0.40 to 0.65 VDD
+       with no bench.
+     - minor
+     - The verification table gives the rail level the restart bench
+       measures. EN rising just before ZERO is the short park that has no
+       bench.
+     - restart_depth and disable_park listed in signoff/pending
+   * - D6
+     - New text cites documents by file name and number.
+     - minor
+     - Outside documents are cited by title and section. The project's
+       own files are referred to by path, as elsewhere in this document.
+     - none

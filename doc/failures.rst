@@ -649,3 +649,82 @@ below VSWITCH = 0.54 V, and its rise and trip cycle then fall within 8% and
 6ddb959 and 6b2bfc9). VSWITCH is one value chosen against the start-up
 bench, not fitted from a block run at each corner, and is listed in
 signoff/pending (model_switch_threshold).
+
+40. Unloaded disable parked under a charged chain
+-------------------------------------------------
+
+The disable_unloaded bench runs EN low from steady state with the clock
+running and only 50 pF and the divider on VOUT. On the cells of 98e1d2e the
+macro parked after 35.2 cycles at tt with RAIL still at 0.87 VDD and VOUT at
+5.44 V. At the park RAIL and the high pump clock fell by about 1 V within
+40 ns, each inter-stage node followed its pump nodes down by about 0.52 V
+while VOUT on 50 pF fell by 0.2 V, and stage 4 was left with 1.37 V from IN
+to OUT. Stage 4's M3B saw 1.143 VDD gate to source and stage 1's M3A
+1.169 VDD gate to well at tt, and the peaks were 1.263 VDD at slow and
+1.120 VDD (gate to well 1.168) at fast, all within 0.1 us of PARK (signoff
+sim of disable_unloaded at each corner on 5b6f40d). With 5 uA the load pulls
+RAIL down with the chain before the park, so disable_park passed (1.0796,
+1.0745 and 1.0705 VDD). The pass PMOS of the rail regulator can only source,
+and an unloaded chain draws no charge from RAIL on the way down but returns
+charge into it once the amplitude falls below the stage step.
+
+An NMOS sink on RAIL that copies the amplifier's target branch while UP is
+low was tried at 8, 16 and 32 times the branch, and at 20 and 24 times at
+fast, each added to the soft start's netlist in hand runs of the preset
+disable decks (extracted stage and dbl). With 8 times the branch the parks
+came at 0.59 to 0.75 VDD of RAIL and every device stayed within 1.087 VDD
+unloaded and 1.081 VDD with 5 uA, the thin case being the park step at slow.
+With 32 times RAIL reached 0.32 and 0.41 VDD at the park at tt and slow, but
+at fast it fell from 1.32 V to 0.79 V in 12 cycles while the stage steps
+were still about 1.08 V. Stage 1 then discharged into VDD (N1 fell from
+2.41 V to 1.83 V within 1 us) while N2 rose from 3.51 V to 4.13 V, because
+stage 2's pump nodes stood more than \|Vtp\| above the falling N1, so its M3
+held GA and GB on them and its input switches stayed off. Stage 2's M3A
+reached 2.013 VDD gate to source in park. The same 32-times sink with 5 uA
+stayed within 1.065 VDD at fast, so on the present cells it is the unloaded
+chain, not the loaded one of note 30, that limits how fast RAIL may fall.
+With 16 times, and also with 20 and 24 times at fast, no stage locked.
+
+The sink of 16 times (MNSK) was kept. With RAIL at 0.8 V and the target well
+below it, it draws 28, 49 and 86 uA at slow, tt and fast (operating point of
+the soft-start cell alone), so at fast the 24-times sink that still passed
+drew about 129 uA and the 32-times sink that locked about 172 uA. The sink
+has no park switch, because the amplifier's tail is off while parked.
+Signoff sim of each disable bench on the kept cells (681d906) gave the
+figures below (extracted stage and dbl). Every peak now comes within 0.15 us
+of EN falling, except a gate-drain peak of 1.034 VDD at the park at fast.
+
+========================  ==========  ==========  ==========
+figure                    slow        tt          fast
+========================  ==========  ==========  ==========
+unloaded peak (VDD)       1.0453      1.0501      1.0650
+RAIL at park (VDD)        0.648       0.584       0.401
+cycles to park, unloaded  35.8        35.2        34.6
+loaded peak (VDD)         1.0840      1.0725      1.0668
+========================  ==========  ==========  ==========
+
+The re-enable from park moved with the sink, because the parked rest state
+depends on the charge left in each stage. park_reenable gave 1.0840, 1.2113
+and 1.0668 VDD at slow, tt and fast (signoff sim, 681d906), against 1.080,
+1.205 and 1.203 before. With a park switch added to the sink, the same bench
+at tt stopped with timestep too small at the park at a 7 ns step and gave
+1.0725 VDD at 5 ns, with N2 resting 0.4 V lower. The re-enable figure
+follows the parked rest state (note 36), so that form is no fix of the
+re-enable rows, which stay in signoff/pending.
+
+41. Restart bench at fast ran out of its minutes
+------------------------------------------------
+
+On the cells of 681d906 the restart bench at fast stopped with timestep too
+small in both paired attempts, at 74.26 us with a 7 ns maximum step and at
+42.88 us with 5 ns, and the 3 ns attempt that followed had reached 73.4 of
+126 us when the bench's 100 minutes ran out (signoff sim, cells of
+681d906). The restart rows had no value at fast. In hand runs of the
+same deck at fast a 6 ns step stopped at 72.26 us, and a 4 ns step ran
+through in 88 minutes with 498,818 time points, against 485,015 for the
+7 ns run at tt, so the step cap hardly sets the run time. Each stop came 5
+to 11 ns after a CLK edge with a delay-chain output in mid-transition, as in
+note 18. The paired attempt now uses 4 ns and runs at normal priority, as it
+did in CI-7, instead of 5 ns at the lowest priority, which had never been
+timed in a whole run. The 4 ns step was chosen from these runs, so any later
+change of the cells can move every stop again (timestep in signoff/pending).

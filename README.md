@@ -43,7 +43,10 @@ wire loads. CI-6 is the clean-clone `.ci/run` of commit 37e610c on 8 cores
 Every figure below comes from it, except where its row names another run.
 CI-7, the clean-clone run of d1ff0be (98.1 minutes, SIGNOFF OPEN), gave the
 same figures again, and the same figures as the hand runs named for the
-model, logic, flow and test-mode rows.
+model, logic, flow and test-mode rows. The soft start has since gained a
+rail sink that acts only while EN is low, so the rows of the benches that
+lower EN (restart, disable and re-enable) name their runs on the
+cells of 681d906.
 The datasheet, `doc/datasheet.rst`, gives the same results with the model's
 fitted parameters, the test mode's registers and the layouts.
 
@@ -59,18 +62,19 @@ fitted parameters, the test mode's registers and the layouts.
 | stress_gate_source | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.065 fast | extracted stage and dbl | startup |
 | stress_gate_drain | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.053 fast | extracted stage and dbl | startup |
 | stress_gate_well | at most 1.10 VDD | 1.092 slow, 1.054 tt, 1.052 fast | extracted stage and dbl | startup |
-| restart_gate_source | at most 1.10 VDD | 1.064 slow, 1.052 tt, 1.065 fast | extracted stage and dbl | restart |
-| restart_gate_drain | at most 1.10 VDD | 1.063 slow, 1.051 tt, 1.036 fast | extracted stage and dbl | restart |
-| restart_gate_well | at most 1.10 VDD | 1.059 slow, 1.056 tt, 1.057 fast | extracted stage and dbl | restart |
+| restart_gate_source | at most 1.10 VDD | 1.064 slow, 1.051 tt, 1.065 fast | extracted stage and dbl | restart (signoff sim at slow and tt, hand run of the deck at 4 ns at fast, cells of 681d906) |
+| restart_gate_drain | at most 1.10 VDD | 1.063 slow, 1.051 tt, 1.036 fast | extracted stage and dbl | restart (as restart_gate_source) |
+| restart_gate_well | at most 1.10 VDD | 1.059 slow, 1.056 tt, 1.057 fast | extracted stage and dbl | restart (as restart_gate_source) |
 | forward_bias (own) | at most 0.3 V | unmet: 0.971 V slow, 0.882 V tt, 0.855 V fast | extracted stage and dbl | startup |
 | bypass_closed (own) | 1 | 1 at every corner | extracted stage and dbl | startup |
 | en_before_clk rows (own) | parked; at most 0.15 VDD | parked; 0.086 tt, 0.088 slow, 0.130 fast | extracted stage and dbl | en_before_clk |
 | clock_pause rows (own) | parked; rail at most 0.1 VDD; at most 0.15 VDD | parked; rail 0.000; 0.085 tt, 0.088 slow, 0.085 fast | extracted stage and dbl | clock_pause |
 | clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.379 tt, 1.322 slow, 1.403 fast (56 cycles after the clock returns) | extracted stage and dbl | clock_pause (signoff sim, working tree of 0c7f9c5) |
-| disable rows (own) | parked; rails at most 0.1 VDD | parked after 35.2 (tt), 35.8 (slow) and 34.6 (fast) cycles; rails 0.000 | extracted stage and dbl | disable_park |
-| disable stress (own) | at most 1.10 VDD | gate-source 1.080 slow, 1.075 tt, 1.071 fast; gate-well 1.079, 1.075, 1.070 | extracted stage and dbl | disable_park |
-| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable (signoff sim, working tree of 0c7f9c5) |
-| reenable stress (own) | at most 1.10 VDD | unmet: gate-drain 1.080 slow, 1.205 tt, 1.203 fast; gate-well 1.079, 1.199, 1.198 | extracted stage and dbl | park_reenable (signoff sim, working tree of 0c7f9c5) |
+| disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked after 35.2 (tt), 35.8 (slow) and 34.5 (fast) cycles; rails 0.000 | extracted stage and dbl | disable_park (signoff sim, cells of 681d906) |
+| disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0840 slow, 1.0725 tt, 1.0668 fast; gate-well 1.0835, 1.0718, 1.0658 | extracted stage and dbl | disable_park (signoff sim, cells of 681d906) |
+| unloaded disable rows (own) | parked; at most 1.10 VDD | parked after 35.8 (slow), 35.2 (tt) and 34.6 (fast) cycles; gate-source 1.0453 slow, 1.0501 tt, 1.0650 fast; gate-drain 1.0453, 1.0325, 1.0337; gate-well 1.0447, 1.0317, 1.0313 | extracted stage and dbl | disable_unloaded (signoff sim, cells of 681d906) |
+| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable (signoff sim, cells of 681d906) |
+| reenable stress (own) | at most 1.10 VDD | unmet at tt: gate-drain 1.0840 slow, 1.2113 tt, 1.0668 fast; gate-well 1.0835, 1.1991, 1.0658 | extracted stage and dbl | park_reenable (signoff sim, cells of 681d906) |
 | phase_gaps (own) | at least 1 ns | 1.68 to 1.82 ns tt, 2.11 to 2.30 ns slow, 1.53 to 1.64 ns fast (10 samples each) | extracted dbl, schematic ckdrv | phases |
 | trip_chatter (own) | 1 edge | 1 at every corner | schematic | trip_ripple |
 | softstart_phase_margin (own) | at least 45 deg | 73.1 tt, 76.3 slow, 76.7 fast deg | schematic | softstart_stability |
@@ -143,8 +147,9 @@ Every macro bench runs gear integration at reltol 1e-4 with the KLU solver,
 a 10 uV node tolerance, 1 fF of wiring and 10 GOhm of leakage on every node
 (ngspice's cshunt and rshunt) and up to 100 iterations a time point
 (`benches/settings.spice`). The macro benches run through
-`benches/spicerun.py`, which repeats a run that stops with timestep too small
-with a 7 ns maximum time step, repeats a run that stops with timestep too
-small at 5 ns and then 3 ns, and prints the number of attempts (`doc/failures.rst`, note 18). The 5 uA load is
+`benches/spicerun.py`, which runs with a 7 ns maximum time step, repeats a
+run that stops with timestep too small at 5 ns and then 3 ns, and prints the
+number of attempts (`doc/failures.rst`, note 18). The restart bench runs its
+second attempt, at 4 ns, beside the first (note 41). The 5 uA load is
 a current sink with the compliance of a real one, so it fades out below
 about 0.2 V instead of pulling the resting output negative.
