@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,10 +21,11 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 # configuration bound it.
 MAX_STEPS = ("7n", "5n", "3n")
 
-# The paired attempt runs beside the first at normal priority with a step
-# that costs about as much as 7 ns, so it ends in time when the first stops
-# late in the run.
+# The paired attempt runs beside the first at the lowest priority, so it
+# takes only cores that no other run is using, with a step that costs about
+# as much as 7 ns.
 PAIRED_STEP = "4n"
+PAIRED_NICENESS = 19
 
 STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|singular matrix|no simulations run")
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -54,11 +56,13 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
 
-def _start(folder, deck, step, name):
+def _start(folder, deck, step, name, niceness=0):
     (folder / name).write_text(TRAN.sub(lambda match: match[1] + step, deck, count=1))
     log = open(folder / f"{Path(name).stem}.log", "w")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    lower = (lambda: os.nice(niceness)) if niceness else None
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment,
+                               preexec_fn=lower)
     return process, log
 
 
@@ -101,7 +105,7 @@ def run_paired(folder, deck, name="run.sp"):
     second.mkdir()
     shutil.copy(folder / ".spiceinit", second / ".spiceinit")
     first_run = _start(folder, deck, MAX_STEPS[0], name)
-    second_run = _start(second, deck, PAIRED_STEP, name)
+    second_run = _start(second, deck, PAIRED_STEP, name, PAIRED_NICENESS)
     clean, text = _finish(folder, *first_run, name)
     if clean:
         second_run[0].kill()
@@ -127,6 +131,17 @@ def run_paired(folder, deck, name="run.sp"):
     raise RunError(f"every attempt stopped, see {folder}")
 
 
+def compose(path, typical=None):
+    """A deck at the corner of the sign-off run: the corner's models,
+    temperature and supply come from its header."""
+    title, body = corner_free(path)
+    if typical and os.environ["SIGNOFF_CORNER"] == "tt":
+        body += "\n" + inline(typical)
+    body = body.replace("$ROOT", str(ROOT))
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{body}\n.end\n")
+
+
 def main(argv):
     """Command bench of the sign-off: deck, then an optional post command and its arguments."""
     # --paired starts the second attempt beside the first, for the longest
@@ -137,21 +152,41 @@ def main(argv):
     typical = None
     if len(argv) > 1 and argv[0] == "--typical":
         typical, argv = ROOT / argv[1], argv[2:]
+    # --beside runs a second deck at the same time in a folder of its own,
+    # named after it, with the plain repeat; the post command reads its
+    # files there.
+    beside = None
+    if len(argv) > 1 and argv[0] == "--beside":
+        beside, argv = ROOT / argv[1], argv[2:]
     if not argv:
         raise RunError("name the deck")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    # The corner's models, temperature and supply come from the header.
-    title, body = corner_free(ROOT / argv[0])
-    if typical and os.environ["SIGNOFF_CORNER"] == "tt":
-        body += "\n" + inline(typical)
-    body = body.replace("$ROOT", str(ROOT))
-    deck = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}\n.end\n")
+    deck = compose(ROOT / argv[0], typical)
     spiceinit(folder)
-    text, attempts = run_paired(folder, deck) if paired else run(folder, deck)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(run_paired if paired else run, folder, deck)
+        second = None
+        if beside:
+            beside_folder = folder / beside.stem
+            shutil.rmtree(beside_folder, ignore_errors=True)
+            beside_folder.mkdir()
+            spiceinit(beside_folder)
+            second = pool.submit(run, beside_folder, compose(beside, typical))
+        # Both runs end before either result is read, so a failed one never
+        # leaves the other running.
+        results = [first.exception(), second.exception() if second else None]
+    for error in results:
+        if error:
+            raise error
+    text, attempts = first.result()
     for name, value in FIGURE.findall(text):
         print(f"{name} = {value}")
     print(f"attempts = {attempts}")
+    if second:
+        text, attempts = second.result()
+        for name, value in FIGURE.findall(text):
+            print(f"{name} = {value}")
+        print(f"{beside.stem}_attempts = {attempts}")
     if len(argv) > 1:
         post = subprocess.run([sys.executable, str(ROOT / argv[1]), *argv[2:]], cwd=ROOT)
         if post.returncode != 0:

@@ -1,7 +1,9 @@
-kanboost unloaded enable, disable and early re-enable
+kanboost unloaded enable to steady state
 * ----------------------------------------------------------------------------
-* restart.sp             oxide stress through disable and re-enable
+* restart_enable.sp      oxide stress of an unloaded enable
 * ----------------------------------------------------------------------------
+* The restart bench runs this deck beside restart_reenable.sp, which
+* disables the settled macro and re-enables it before the park.
 
 .include ../netlist/kanboost.spice
 .include ../netlist/det.spice
@@ -13,14 +15,12 @@ kanboost unloaded enable, disable and early re-enable
 .param vdd=1.2
 
 * ---- supply and bench sources ----------------------------------------------
-* EN rises at 6 us and falls once the output has settled. It rises again
-* while the pump clocks are about halfway down their ramp. The control
-* block below repeats these times.
-.param t_off=74u t_on=77.5u t_end=126u
+* EN rises at 6 us, and the run ends 68 us (272 cycles) later, once the soft
+* start has reached its target and the output has settled.
 Vdd    vdd     0 pwl(0 0 2u {vdd})
 Vclk   clk_src 0 pulse(0 {vdd} 3u 1n 1n 124n 250n)
 Rclk   clk_src clk 100
-Ven    en_src  0 pwl(0 0 6u 0 6.002u {vdd} {t_off} {vdd} {t_off + 2n} 0 {t_on} 0 {t_on + 2n} {vdd})
+Ven    en_src  0 pwl(0 0 6u 0 6.002u {vdd})
 Ren    en_src  en 1k
 Vref   ref_src 0 0.6
 Rref   ref_src vref 10k
@@ -37,19 +37,21 @@ Ctrip  trip 0 5f
 
 .control
 set num_threads=1
-tran 1n 126u 0 10n
+tran 1n 74u 0 10n
 rusage totiter traniter tranpoints trancuriters tranrejected time
 
-* ---- levels at the turning points ------------------------------------------
-meas tran rail_at_reenable find v(xmacro.rail) at=77.5u
-meas tran vout_at_disable find v(vout) at=74u
-meas tran vout_final avg v(vout) from=121u to=126u
-let vsup = v(vdd)[length(time) - 1]
-let rail_at_reenable_ratio = rail_at_reenable / vsup
-echo "vout_at_disable_v = $&vout_at_disable"
-echo "rail_at_reenable_ratio = $&rail_at_reenable_ratio"
-echo "final_vout_v = $&vout_final"
-write restart.raw
+* ---- settled output --------------------------------------------------------
+* The soft start has closed its bypass headers (DONE high) by the end.
+let vhalf = v(vdd)[length(time) - 1] / 2
+meas tran vout_settled avg v(vout) from=69u to=74u
+meas tran done_end find v(xmacro.done) at=74u
+echo "vout_settled_v = $&vout_settled"
+let bypass_closed = 0
+if done_end > vhalf
+  let bypass_closed = 1
+end
+echo "enable_bypass_closed = $&bypass_closed"
+write enable.raw
 .endc
 
 .end
