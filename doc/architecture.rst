@@ -318,10 +318,13 @@ startup              the whole macro from rest, EN rising after 12 cycles,
                      the least IN - GA per stage, the largest forward bias
                      of a p+ junction into its well, the bypass state at
                      the end
-restart              the whole macro unloaded (50 pF and the divider) from
-                     rest to steady state, EN low, EN high again 3.5 us
-                     later with the pump clock rail still at 0.66 to 0.81
-                     of VDD, and on to steady state; stress peaks
+restart              two runs side by side, both unloaded (50 pF and the
+                     divider): the whole macro from rest, EN rising after
+                     12 cycles, 272 cycles to steady state; and the preset
+                     macro with EN falling after 8 cycles and rising again
+                     14 cycles later, before the park, with the pump clock
+                     rail still at 0.69 to 0.78 of VDD, and 82 cycles on;
+                     stress peaks over both runs
 steady_unloaded      the whole macro, divider only, every pump node, VOUT
                      and the soft start preset, 120 cycles, read over the
                      last 20

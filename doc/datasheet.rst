@@ -100,8 +100,8 @@ another, the run is CI-6, the clean-clone run of commit 37e610c on 8 cores
 (sign-off of signoff/kanboost.toml, SIGNOFF OPEN), and CI-7, the clean-clone
 run of d1ff0be, gave the same figures. The soft start has since gained a
 rail sink that acts only while EN is low (section 6), so of these rows only
-the restart rows have new runs, signoff sim at slow and tt and a hand run of
-the restart deck with a 4 ns step at fast, on the cells of 681d906.
+the restart rows have new runs, signoff sim of the restart bench at each
+corner on dd73b30.
 
 ========================  ==================  =========  =========  =========  ==============
 row                       limit               slow       tt         fast       bench
@@ -114,7 +114,7 @@ gate-source peak          at most 1.1 VDD     1.092      1.055      1.065      s
 gate-drain peak           at most 1.1 VDD     1.092      1.055      1.053      startup
 gate-well peak            at most 1.1 VDD     1.092      1.054      1.052      startup
 restart gate-source       at most 1.1 VDD     1.064      1.051      1.065      restart
-restart gate-drain        at most 1.1 VDD     1.063      1.051      1.036      restart
+restart gate-drain        at most 1.1 VDD     1.063      1.051      1.035      restart
 restart gate-well         at most 1.1 VDD     1.059      1.056      1.057      restart
 trip point, 40 samples    3.48 to 3.72 V      3.595 to   3.586 to   3.581 to   trip
                                               3.665 V    3.655 V    3.645 V

@@ -331,9 +331,9 @@ ran only single-device checks. The faults it showed are listed below.
      - The plan had no CPU budget; about 1.6 s a cycle by hand puts the
        restart bench alone near 17 minutes a corner.
      - major
-     - The measured times are in the README. The restart and clock_pause
-       benches follow the locked row's text (restart from rest), so they
-       were not shortened by presets.
+     - The measured times are in the README. The restart bench runs the
+       unloaded enable from rest beside the disable and early re-enable
+       from the preset steady state (doc/failures.rst, note 42).
      - ci_time row in signoff/pending
 
 6. Detector and device-size repairs

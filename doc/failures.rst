@@ -728,3 +728,38 @@ note 18. The paired attempt now uses 4 ns and runs at normal priority, as it
 did in CI-7, instead of 5 ns at the lowest priority, which had never been
 timed in a whole run. The 4 ns step was chosen from these runs, so any later
 change of the cells can move every stop again (timestep in signoff/pending).
+
+42. CI ran past its hard limit
+------------------------------
+
+The clean-clone CI of 3bfab0a was stopped at its 120 minutes in the sign-off
+of signoff/kanboost.toml, after stage and dbl had passed. On the cells of
+681d906 the whole restart run at fast stops at 74.26 us with a 7 ns step
+(note 41), so its figures rested on the paired 4 ns attempt, which took 88
+minutes alone in a hand run, ran at normal priority beside every other run,
+and started with the restart runs at slow and fast about 13 minutes in. The
+new disable_unloaded bench added three runs of about 9 minutes.
+
+The part of the whole run after EN fell never set a restart figure. From
+74 us to the end its peaks were 1.0510, 1.0235 and 1.0514 VDD (gate-source,
+gate-drain, gate-well) at tt and 1.0324, 1.0310 and 1.0501 VDD at slow,
+against 1.0514, 1.0511 and 1.0557 and 1.0639, 1.0626 and 1.0588 over the
+whole run, whose peaks came at EN (a doubler keeper at 6.0 us) and in the
+settled state just before EN fell (benches/stress.py over the raw files of
+the signoff sim runs on 681d906).
+
+The restart bench is now two runs side by side. restart_enable.sp runs the
+unloaded macro from rest to 68 us after EN, the same step sequence as the
+first 74 us of the whole run, where the 7 ns attempt ran through at every
+corner. restart_reenable.sp disables the preset unloaded macro after 8
+cycles, re-enables it 14 cycles later and runs 82 cycles on. The enable
+run's paired attempt is back at the lowest priority, so it takes only idle
+cores. Signoff sim of the restart bench at each corner on dd73b30 ran every
+deck through at its first attempt and gave the same figures as the whole
+run at slow and tt, and 1.0654, 1.0348 and 1.0566 VDD at fast against
+1.0654, 1.0355 and 1.0566 from the 4 ns hand run. The re-enable runs peak
+within 0.15 us of EN falling (1.0453, 1.0501 and 1.0650 VDD at slow, tt and
+fast) and re-enable with RAIL at 0.785, 0.754 and 0.686 VDD, against 0.805,
+0.751 and 0.664 in the whole run. The enable runs took 40 to 43 minutes and
+the re-enable runs 19 to 21 minutes, with the nine decks and up to five
+hand runs sharing eight cores.

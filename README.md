@@ -62,8 +62,8 @@ fitted parameters, the test mode's registers and the layouts.
 | stress_gate_source | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.065 fast | extracted stage and dbl | startup |
 | stress_gate_drain | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.053 fast | extracted stage and dbl | startup |
 | stress_gate_well | at most 1.10 VDD | 1.092 slow, 1.054 tt, 1.052 fast | extracted stage and dbl | startup |
-| restart_gate_source | at most 1.10 VDD | 1.064 slow, 1.051 tt, 1.065 fast | extracted stage and dbl | restart (signoff sim at slow and tt, hand run of the deck at 4 ns at fast, cells of 681d906) |
-| restart_gate_drain | at most 1.10 VDD | 1.063 slow, 1.051 tt, 1.036 fast | extracted stage and dbl | restart (as restart_gate_source) |
+| restart_gate_source | at most 1.10 VDD | 1.064 slow, 1.051 tt, 1.065 fast | extracted stage and dbl | restart (signoff sim at each corner, dd73b30) |
+| restart_gate_drain | at most 1.10 VDD | 1.063 slow, 1.051 tt, 1.035 fast | extracted stage and dbl | restart (as restart_gate_source) |
 | restart_gate_well | at most 1.10 VDD | 1.059 slow, 1.056 tt, 1.057 fast | extracted stage and dbl | restart (as restart_gate_source) |
 | forward_bias (own) | at most 0.3 V | unmet: 0.971 V slow, 0.882 V tt, 0.855 V fast | extracted stage and dbl | startup |
 | bypass_closed (own) | 1 | 1 at every corner | extracted stage and dbl | startup |
@@ -150,6 +150,8 @@ a 10 uV node tolerance, 1 fF of wiring and 10 GOhm of leakage on every node
 `benches/spicerun.py`, which runs with a 7 ns maximum time step, repeats a
 run that stops with timestep too small at 5 ns and then 3 ns, and prints the
 number of attempts (`doc/failures.rst`, note 18). The restart bench runs its
-second attempt, at 4 ns, beside the first (note 41). The 5 uA load is
+unloaded enable from rest beside its disable and early re-enable from the
+preset steady state, and starts the enable run's second attempt, at 4 ns and
+the lowest priority, beside the first (notes 41 and 42). The 5 uA load is
 a current sink with the compliance of a real one, so it fades out below
 about 0.2 V instead of pulling the resting output negative.
