@@ -131,12 +131,10 @@ def run_paired(folder, deck, name="run.sp"):
     raise RunError(f"every attempt stopped, see {folder}")
 
 
-def compose(path, typical=None):
+def compose(path):
     """A deck at the corner of the sign-off run: the corner's models,
     temperature and supply come from its header."""
     title, body = corner_free(path)
-    if typical and os.environ["SIGNOFF_CORNER"] == "tt":
-        body += "\n" + inline(typical)
     body = body.replace("$ROOT", str(ROOT))
     return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{body}\n.end\n")
@@ -148,20 +146,18 @@ def main(argv):
     # benches, whose repeat would otherwise run past their minutes.
     paired = bool(argv) and argv[0] == "--paired"
     argv = argv[1:] if paired else argv
-    # --typical adds a netlist fragment at the typical corner only.
-    typical = None
-    if len(argv) > 1 and argv[0] == "--typical":
-        typical, argv = ROOT / argv[1], argv[2:]
     # --beside runs a second deck at the same time in a folder of its own,
     # named after it, with the plain repeat; the post command reads its
-    # files there.
+    # files there. --beside-typical does so at the typical corner only.
     beside = None
-    if len(argv) > 1 and argv[0] == "--beside":
-        beside, argv = ROOT / argv[1], argv[2:]
+    if len(argv) > 1 and argv[0] in ("--beside", "--beside-typical"):
+        if argv[0] == "--beside" or os.environ["SIGNOFF_CORNER"] == "tt":
+            beside = ROOT / argv[1]
+        argv = argv[2:]
     if not argv:
         raise RunError("name the deck")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = compose(ROOT / argv[0], typical)
+    deck = compose(ROOT / argv[0])
     spiceinit(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(run_paired if paired else run, folder, deck)
@@ -171,7 +167,7 @@ def main(argv):
             shutil.rmtree(beside_folder, ignore_errors=True)
             beside_folder.mkdir()
             spiceinit(beside_folder)
-            second = pool.submit(run, beside_folder, compose(beside, typical))
+            second = pool.submit(run, beside_folder, compose(beside))
         # Both runs end before either result is read, so a failed one never
         # leaves the other running.
         results = [first.exception(), second.exception() if second else None]

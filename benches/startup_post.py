@@ -44,6 +44,15 @@ def main(raws):
     # run, which a run that restarts from park near its end does not give.
     stress_only = "--stress-only" in raws
     raws = [raw for raw in raws if raw != "--stress-only"]
+    # --test-mode-typical names the raw file of the run that carries tmode,
+    # which runs at the typical corner only, where it must hold the outputs.
+    test_raw = None
+    if "--test-mode-typical" in raws:
+        at = raws.index("--test-mode-typical")
+        if at + 1 >= len(raws):
+            raise stress.StressError("--test-mode-typical needs a raw file")
+        test_raw = raws[at + 1] if os.environ["SIGNOFF_CORNER"] == "tt" else None
+        raws = raws[:at] + raws[at + 2:]
     if not raws:
         raise stress.StressError("name the raw files of the run")
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -58,7 +67,9 @@ def main(raws):
     if not stress_only:
         arguments += ["--gate-line", "xmacro.gpa", "ga", "--gate-line", "xmacro.gpb", "gb"]
     status = stress.main(arguments)
-    latched = test_mode(folder / raws[0])
+    latched = test_mode(folder / (test_raw or raws[0]))
+    if test_raw and not latched:
+        raise stress.StressError(f"{test_raw} holds no test-mode outputs")
     if latched:
         print(f"tm_count = {latched[0]}")
         print(f"tm_pass = {latched[1]}")

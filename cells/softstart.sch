@@ -805,10 +805,49 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 3230 0 1 {name=l209 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 380 3260 0 0 {name=l210 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 380 3260 0 0 {name=l210 sig_type=std_logic lab=sink_gate}
 C {devices/lab_pin.sym} 420 3290 0 1 {name=l211 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 3260 0 1 {name=l212 sig_type=std_logic lab=VSS}
 T {16 times MN1, off once the tail is parked} 360 3310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 3260 0 0 {name=MNSGN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 700 3230 0 1 {name=l213 sig_type=std_logic lab=sink_gate}
+C {devices/lab_pin.sym} 660 3260 0 0 {name=l214 sig_type=std_logic lab=up_b}
+C {devices/lab_pin.sym} 700 3290 0 1 {name=l215 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 700 3260 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {gate on d1 only while UP is low} 640 3310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3260 0 0 {name=MPSGP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 3230 0 1 {name=l217 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 940 3260 0 0 {name=l218 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 980 3290 0 1 {name=l219 sig_type=std_logic lab=sink_gate}
+C {devices/lab_pin.sym} 980 3260 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {passes d1 near its NMOS threshold} 920 3310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 3260 0 0 {name=MNSGZ
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 3230 0 1 {name=l221 sig_type=std_logic lab=sink_gate}
+C {devices/lab_pin.sym} 1220 3260 0 0 {name=l222 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 1260 3290 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 3260 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {gate held off while UP is high} 1200 3310 0 0 0.18 0.18 {}
 T {rail sense} 0 3420 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 120 3520 0 0 {name=CST
 model=cap_cmim
@@ -817,8 +856,8 @@ l=11.5u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 3490 0 0 {name=l213 sig_type=std_logic lab=RAIL}
-C {devices/lab_pin.sym} 120 3550 0 1 {name=l214 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 120 3490 0 0 {name=l225 sig_type=std_logic lab=RAIL}
+C {devices/lab_pin.sym} 120 3550 0 1 {name=l226 sig_type=std_logic lab=sense}
 T {compensates the divider} 80 3570 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 400 3520 0 0 {name=CSB
 model=cap_cmim
@@ -827,8 +866,8 @@ l=18u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 3490 0 0 {name=l215 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 400 3550 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 3490 0 0 {name=l227 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 400 3550 0 1 {name=l228 sig_type=std_logic lab=VSS}
 T {with MPIN2 gate, 11 to 4} 360 3570 0 0 0.18 0.18 {}
 T {full detector and bypass header} 0 3680 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 3780 0 0 {name=MPFT
@@ -839,10 +878,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 3750 0 1 {name=l217 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 3780 0 0 {name=l218 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 140 3810 0 1 {name=l219 sig_type=std_logic lab=tail_f}
-C {devices/lab_pin.sym} 140 3780 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 3750 0 1 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 3780 0 0 {name=l230 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 140 3810 0 1 {name=l231 sig_type=std_logic lab=tail_f}
+C {devices/lab_pin.sym} 140 3780 0 1 {name=l232 sig_type=std_logic lab=VDD}
 T {0.25 uA, slow target needs no speed} 80 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3780 0 0 {name=MPF1
 l=1u
@@ -852,10 +891,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 3750 0 1 {name=l221 sig_type=std_logic lab=tail_f}
-C {devices/lab_pin.sym} 380 3780 0 0 {name=l222 sig_type=std_logic lab=target}
-C {devices/lab_pin.sym} 420 3810 0 1 {name=l223 sig_type=std_logic lab=full_d}
-C {devices/lab_pin.sym} 420 3780 0 1 {name=l224 sig_type=std_logic lab=tail_f}
+C {devices/lab_pin.sym} 420 3750 0 1 {name=l233 sig_type=std_logic lab=tail_f}
+C {devices/lab_pin.sym} 380 3780 0 0 {name=l234 sig_type=std_logic lab=target}
+C {devices/lab_pin.sym} 420 3810 0 1 {name=l235 sig_type=std_logic lab=full_d}
+C {devices/lab_pin.sym} 420 3780 0 1 {name=l236 sig_type=std_logic lab=tail_f}
 T {long L for matching} 360 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 3780 0 0 {name=MPF2
 l=1u
@@ -865,10 +904,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 3750 0 1 {name=l225 sig_type=std_logic lab=tail_f}
-C {devices/lab_pin.sym} 660 3780 0 0 {name=l226 sig_type=std_logic lab=tfull}
-C {devices/lab_pin.sym} 700 3810 0 1 {name=l227 sig_type=std_logic lab=full}
-C {devices/lab_pin.sym} 700 3780 0 1 {name=l228 sig_type=std_logic lab=tail_f}
+C {devices/lab_pin.sym} 700 3750 0 1 {name=l237 sig_type=std_logic lab=tail_f}
+C {devices/lab_pin.sym} 660 3780 0 0 {name=l238 sig_type=std_logic lab=tfull}
+C {devices/lab_pin.sym} 700 3810 0 1 {name=l239 sig_type=std_logic lab=full}
+C {devices/lab_pin.sym} 700 3780 0 1 {name=l240 sig_type=std_logic lab=tail_f}
 T {long L for matching} 640 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 3780 0 0 {name=MNF1
 l=1u
@@ -878,10 +917,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 3750 0 1 {name=l229 sig_type=std_logic lab=full_d}
-C {devices/lab_pin.sym} 940 3780 0 0 {name=l230 sig_type=std_logic lab=full_d}
-C {devices/lab_pin.sym} 980 3810 0 1 {name=l231 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 980 3780 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 3750 0 1 {name=l241 sig_type=std_logic lab=full_d}
+C {devices/lab_pin.sym} 940 3780 0 0 {name=l242 sig_type=std_logic lab=full_d}
+C {devices/lab_pin.sym} 980 3810 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 3780 0 1 {name=l244 sig_type=std_logic lab=VSS}
 T {long L for matching} 920 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 3780 0 0 {name=MNF2
 l=1u
@@ -891,10 +930,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 3750 0 1 {name=l233 sig_type=std_logic lab=full}
-C {devices/lab_pin.sym} 1220 3780 0 0 {name=l234 sig_type=std_logic lab=full_d}
-C {devices/lab_pin.sym} 1260 3810 0 1 {name=l235 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 3780 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 3750 0 1 {name=l245 sig_type=std_logic lab=full}
+C {devices/lab_pin.sym} 1220 3780 0 0 {name=l246 sig_type=std_logic lab=full_d}
+C {devices/lab_pin.sym} 1260 3810 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 3780 0 1 {name=l248 sig_type=std_logic lab=VSS}
 T {long L for matching} 1200 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 3780 0 0 {name=MNBD
 l=0.13u
@@ -904,10 +943,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1540 3750 0 1 {name=l237 sig_type=std_logic lab=bypass_gate}
-C {devices/lab_pin.sym} 1500 3780 0 0 {name=l238 sig_type=std_logic lab=full}
-C {devices/lab_pin.sym} 1540 3810 0 1 {name=l239 sig_type=std_logic lab=bypass_sink}
-C {devices/lab_pin.sym} 1540 3780 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 3750 0 1 {name=l249 sig_type=std_logic lab=bypass_gate}
+C {devices/lab_pin.sym} 1500 3780 0 0 {name=l250 sig_type=std_logic lab=full}
+C {devices/lab_pin.sym} 1540 3810 0 1 {name=l251 sig_type=std_logic lab=bypass_sink}
+C {devices/lab_pin.sym} 1540 3780 0 1 {name=l252 sig_type=std_logic lab=VSS}
 T {pull-down on while full} 1480 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3780 0 0 {name=MNBL
 l=1u
@@ -917,10 +956,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 3750 0 1 {name=l241 sig_type=std_logic lab=bypass_sink}
-C {devices/lab_pin.sym} 1780 3780 0 0 {name=l242 sig_type=std_logic lab=zero_d}
-C {devices/lab_pin.sym} 1820 3810 0 1 {name=l243 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 3780 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 3750 0 1 {name=l253 sig_type=std_logic lab=bypass_sink}
+C {devices/lab_pin.sym} 1780 3780 0 0 {name=l254 sig_type=std_logic lab=zero_d}
+C {devices/lab_pin.sym} 1820 3810 0 1 {name=l255 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 3780 0 1 {name=l256 sig_type=std_logic lab=VSS}
 T {0.2 uA, 0.8 of the zero branch} 1760 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 3780 0 0 {name=MPBU
 l=0.13u
@@ -930,10 +969,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 3750 0 1 {name=l245 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2060 3780 0 0 {name=l246 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 2100 3810 0 1 {name=l247 sig_type=std_logic lab=bypass_gate}
-C {devices/lab_pin.sym} 2100 3780 0 1 {name=l248 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 3750 0 1 {name=l257 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2060 3780 0 0 {name=l258 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 2100 3810 0 1 {name=l259 sig_type=std_logic lab=bypass_gate}
+C {devices/lab_pin.sym} 2100 3780 0 1 {name=l260 sig_type=std_logic lab=VDD}
 T {opens the bypass in 10 ns} 2040 3830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 4040 0 0 {name=MPBP
 l=0.13u
@@ -943,10 +982,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 4010 0 1 {name=l249 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 4040 0 0 {name=l250 sig_type=std_logic lab=park_b}
-C {devices/lab_pin.sym} 140 4070 0 1 {name=l251 sig_type=std_logic lab=bypass_gate}
-C {devices/lab_pin.sym} 140 4040 0 1 {name=l252 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 4010 0 1 {name=l261 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 4040 0 0 {name=l262 sig_type=std_logic lab=park_b}
+C {devices/lab_pin.sym} 140 4070 0 1 {name=l263 sig_type=std_logic lab=bypass_gate}
+C {devices/lab_pin.sym} 140 4040 0 1 {name=l264 sig_type=std_logic lab=VDD}
 T {opens the bypass in 10 ns} 80 4090 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 400 4040 0 0 {name=CBG
 model=cap_cmim
@@ -955,8 +994,8 @@ l=25u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 4010 0 0 {name=l253 sig_type=std_logic lab=bypass_gate}
-C {devices/lab_pin.sym} 400 4070 0 1 {name=l254 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 4010 0 0 {name=l265 sig_type=std_logic lab=bypass_gate}
+C {devices/lab_pin.sym} 400 4070 0 1 {name=l266 sig_type=std_logic lab=VDD}
 T {with the MPBY gate, 1.2 pF} 360 4090 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 4040 0 0 {name=MPBY
 l=0.13u
@@ -966,10 +1005,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 4010 0 1 {name=l255 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 660 4040 0 0 {name=l256 sig_type=std_logic lab=bypass_gate}
-C {devices/lab_pin.sym} 700 4070 0 1 {name=l257 sig_type=std_logic lab=RAIL}
-C {devices/lab_pin.sym} 700 4040 0 1 {name=l258 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 4010 0 1 {name=l267 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 4040 0 0 {name=l268 sig_type=std_logic lab=bypass_gate}
+C {devices/lab_pin.sym} 700 4070 0 1 {name=l269 sig_type=std_logic lab=RAIL}
+C {devices/lab_pin.sym} 700 4040 0 1 {name=l270 sig_type=std_logic lab=VDD}
 T {bypass, RAIL at VDD when done} 640 4090 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 4040 0 0 {name=MPDN
 l=2u
@@ -979,10 +1018,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 4010 0 1 {name=l259 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 940 4040 0 0 {name=l260 sig_type=std_logic lab=bypass_gate}
-C {devices/lab_pin.sym} 980 4070 0 1 {name=l261 sig_type=std_logic lab=DONE}
-C {devices/lab_pin.sym} 980 4040 0 1 {name=l262 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 4010 0 1 {name=l271 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 940 4040 0 0 {name=l272 sig_type=std_logic lab=bypass_gate}
+C {devices/lab_pin.sym} 980 4070 0 1 {name=l273 sig_type=std_logic lab=DONE}
+C {devices/lab_pin.sym} 980 4040 0 1 {name=l274 sig_type=std_logic lab=VDD}
 T {weak P: trips near VDD/3} 920 4090 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 4040 0 0 {name=MNDN
 l=0.13u
@@ -992,10 +1031,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 4010 0 1 {name=l263 sig_type=std_logic lab=DONE}
-C {devices/lab_pin.sym} 1220 4040 0 0 {name=l264 sig_type=std_logic lab=bypass_gate}
-C {devices/lab_pin.sym} 1260 4070 0 1 {name=l265 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 4040 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 4010 0 1 {name=l275 sig_type=std_logic lab=DONE}
+C {devices/lab_pin.sym} 1220 4040 0 0 {name=l276 sig_type=std_logic lab=bypass_gate}
+C {devices/lab_pin.sym} 1260 4070 0 1 {name=l277 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 4040 0 1 {name=l278 sig_type=std_logic lab=VSS}
 T {strong N: trips near VDD/3} 1200 4090 0 0 0.18 0.18 {}
 T {zero detector} 0 4200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 4300 0 0 {name=MPZT
@@ -1006,10 +1045,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 4270 0 1 {name=l267 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 4300 0 0 {name=l268 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 140 4330 0 1 {name=l269 sig_type=std_logic lab=tail_z}
-C {devices/lab_pin.sym} 140 4300 0 1 {name=l270 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 4270 0 1 {name=l279 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 4300 0 0 {name=l280 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 140 4330 0 1 {name=l281 sig_type=std_logic lab=tail_z}
+C {devices/lab_pin.sym} 140 4300 0 1 {name=l282 sig_type=std_logic lab=VDD}
 T {0.25 uA, slow target needs no speed} 80 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4300 0 0 {name=MPZ1
 l=1u
@@ -1019,10 +1058,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 4270 0 1 {name=l271 sig_type=std_logic lab=tail_z}
-C {devices/lab_pin.sym} 380 4300 0 0 {name=l272 sig_type=std_logic lab=zref}
-C {devices/lab_pin.sym} 420 4330 0 1 {name=l273 sig_type=std_logic lab=zero_d}
-C {devices/lab_pin.sym} 420 4300 0 1 {name=l274 sig_type=std_logic lab=tail_z}
+C {devices/lab_pin.sym} 420 4270 0 1 {name=l283 sig_type=std_logic lab=tail_z}
+C {devices/lab_pin.sym} 380 4300 0 0 {name=l284 sig_type=std_logic lab=zref}
+C {devices/lab_pin.sym} 420 4330 0 1 {name=l285 sig_type=std_logic lab=zero_d}
+C {devices/lab_pin.sym} 420 4300 0 1 {name=l286 sig_type=std_logic lab=tail_z}
 T {long L for matching} 360 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 4300 0 0 {name=MPZ2
 l=1u
@@ -1032,10 +1071,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 4270 0 1 {name=l275 sig_type=std_logic lab=tail_z}
-C {devices/lab_pin.sym} 660 4300 0 0 {name=l276 sig_type=std_logic lab=target}
-C {devices/lab_pin.sym} 700 4330 0 1 {name=l277 sig_type=std_logic lab=zero_c}
-C {devices/lab_pin.sym} 700 4300 0 1 {name=l278 sig_type=std_logic lab=tail_z}
+C {devices/lab_pin.sym} 700 4270 0 1 {name=l287 sig_type=std_logic lab=tail_z}
+C {devices/lab_pin.sym} 660 4300 0 0 {name=l288 sig_type=std_logic lab=target}
+C {devices/lab_pin.sym} 700 4330 0 1 {name=l289 sig_type=std_logic lab=zero_c}
+C {devices/lab_pin.sym} 700 4300 0 1 {name=l290 sig_type=std_logic lab=tail_z}
 T {long L for matching} 640 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 4300 0 0 {name=MNZ1
 l=1u
@@ -1045,10 +1084,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 4270 0 1 {name=l279 sig_type=std_logic lab=zero_d}
-C {devices/lab_pin.sym} 940 4300 0 0 {name=l280 sig_type=std_logic lab=zero_d}
-C {devices/lab_pin.sym} 980 4330 0 1 {name=l281 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 980 4300 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 4270 0 1 {name=l291 sig_type=std_logic lab=zero_d}
+C {devices/lab_pin.sym} 940 4300 0 0 {name=l292 sig_type=std_logic lab=zero_d}
+C {devices/lab_pin.sym} 980 4330 0 1 {name=l293 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 4300 0 1 {name=l294 sig_type=std_logic lab=VSS}
 T {long L for matching} 920 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 4300 0 0 {name=MNZ2
 l=1u
@@ -1058,10 +1097,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 4270 0 1 {name=l283 sig_type=std_logic lab=zero_c}
-C {devices/lab_pin.sym} 1220 4300 0 0 {name=l284 sig_type=std_logic lab=zero_d}
-C {devices/lab_pin.sym} 1260 4330 0 1 {name=l285 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 4300 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 4270 0 1 {name=l295 sig_type=std_logic lab=zero_c}
+C {devices/lab_pin.sym} 1220 4300 0 0 {name=l296 sig_type=std_logic lab=zero_d}
+C {devices/lab_pin.sym} 1260 4330 0 1 {name=l297 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 4300 0 1 {name=l298 sig_type=std_logic lab=VSS}
 T {long L for matching} 1200 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 4300 0 0 {name=MPZ3
 l=1u
@@ -1071,10 +1110,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1540 4270 0 1 {name=l287 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1500 4300 0 0 {name=l288 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1540 4330 0 1 {name=l289 sig_type=std_logic lab=above_zero}
-C {devices/lab_pin.sym} 1540 4300 0 1 {name=l290 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1540 4270 0 1 {name=l299 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 4300 0 0 {name=l300 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1540 4330 0 1 {name=l301 sig_type=std_logic lab=above_zero}
+C {devices/lab_pin.sym} 1540 4300 0 1 {name=l302 sig_type=std_logic lab=VDD}
 T {0.25 uA, second stage load} 1480 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4300 0 0 {name=MNZ3
 l=0.5u
@@ -1084,10 +1123,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 4270 0 1 {name=l291 sig_type=std_logic lab=above_zero}
-C {devices/lab_pin.sym} 1780 4300 0 0 {name=l292 sig_type=std_logic lab=zero_c}
-C {devices/lab_pin.sym} 1820 4330 0 1 {name=l293 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 4300 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 4270 0 1 {name=l303 sig_type=std_logic lab=above_zero}
+C {devices/lab_pin.sym} 1780 4300 0 0 {name=l304 sig_type=std_logic lab=zero_c}
+C {devices/lab_pin.sym} 1820 4330 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 4300 0 1 {name=l306 sig_type=std_logic lab=VSS}
 T {second stage, rail-to-rail} 1760 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 4300 0 0 {name=MNZP
 l=0.13u
@@ -1097,10 +1136,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 4270 0 1 {name=l295 sig_type=std_logic lab=above_zero}
-C {devices/lab_pin.sym} 2060 4300 0 0 {name=l296 sig_type=std_logic lab=PARK}
-C {devices/lab_pin.sym} 2100 4330 0 1 {name=l297 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2100 4300 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 4270 0 1 {name=l307 sig_type=std_logic lab=above_zero}
+C {devices/lab_pin.sym} 2060 4300 0 0 {name=l308 sig_type=std_logic lab=PARK}
+C {devices/lab_pin.sym} 2100 4330 0 1 {name=l309 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 4300 0 1 {name=l310 sig_type=std_logic lab=VSS}
 T {ZERO while parked} 2040 4350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 4560 0 0 {name=MPZO
 l=0.13u
@@ -1110,10 +1149,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 4530 0 1 {name=l299 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 4560 0 0 {name=l300 sig_type=std_logic lab=above_zero}
-C {devices/lab_pin.sym} 140 4590 0 1 {name=l301 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} 140 4560 0 1 {name=l302 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 4530 0 1 {name=l311 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 4560 0 0 {name=l312 sig_type=std_logic lab=above_zero}
+C {devices/lab_pin.sym} 140 4590 0 1 {name=l313 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} 140 4560 0 1 {name=l314 sig_type=std_logic lab=VDD}
 T {output drive} 80 4610 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4560 0 0 {name=MNZO
 l=0.13u
@@ -1123,10 +1162,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 4530 0 1 {name=l303 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} 380 4560 0 0 {name=l304 sig_type=std_logic lab=above_zero}
-C {devices/lab_pin.sym} 420 4590 0 1 {name=l305 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 4560 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 4530 0 1 {name=l315 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} 380 4560 0 0 {name=l316 sig_type=std_logic lab=above_zero}
+C {devices/lab_pin.sym} 420 4590 0 1 {name=l317 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 4560 0 1 {name=l318 sig_type=std_logic lab=VSS}
 T {output drive} 360 4610 0 0 0.18 0.18 {}
 T {doubler rail header} 0 4720 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 4820 0 0 {name=MPHD
@@ -1137,10 +1176,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 140 4790 0 1 {name=l307 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 4820 0 0 {name=l308 sig_type=std_logic lab=raild_gate}
-C {devices/lab_pin.sym} 140 4850 0 1 {name=l309 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 140 4820 0 1 {name=l310 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 4790 0 1 {name=l319 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 4820 0 0 {name=l320 sig_type=std_logic lab=raild_gate}
+C {devices/lab_pin.sym} 140 4850 0 1 {name=l321 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 140 4820 0 1 {name=l322 sig_type=std_logic lab=VDD}
 T {30 uA with a few mV drop} 80 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4820 0 0 {name=MPHU
 l=0.13u
@@ -1150,10 +1189,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 4790 0 1 {name=l311 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 4820 0 0 {name=l312 sig_type=std_logic lab=park_b}
-C {devices/lab_pin.sym} 420 4850 0 1 {name=l313 sig_type=std_logic lab=raild_gate}
-C {devices/lab_pin.sym} 420 4820 0 1 {name=l314 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 4790 0 1 {name=l323 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 4820 0 0 {name=l324 sig_type=std_logic lab=park_b}
+C {devices/lab_pin.sym} 420 4850 0 1 {name=l325 sig_type=std_logic lab=raild_gate}
+C {devices/lab_pin.sym} 420 4820 0 1 {name=l326 sig_type=std_logic lab=VDD}
 T {header off while parked} 360 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 4820 0 0 {name=MNHP
 l=0.13u
@@ -1163,10 +1202,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 700 4790 0 1 {name=l315 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 660 4820 0 0 {name=l316 sig_type=std_logic lab=PARK}
-C {devices/lab_pin.sym} 700 4850 0 1 {name=l317 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 4820 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 4790 0 1 {name=l327 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 660 4820 0 0 {name=l328 sig_type=std_logic lab=PARK}
+C {devices/lab_pin.sym} 700 4850 0 1 {name=l329 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 4820 0 1 {name=l330 sig_type=std_logic lab=VSS}
 T {RAILD to VSS while parked} 640 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 4820 0 0 {name=MNQA
 l=0.13u
@@ -1176,10 +1215,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 4790 0 1 {name=l319 sig_type=std_logic lab=raild_gate}
-C {devices/lab_pin.sym} 940 4820 0 0 {name=l320 sig_type=std_logic lab=PHA}
-C {devices/lab_pin.sym} 980 4850 0 1 {name=l321 sig_type=std_logic lab=step_a}
-C {devices/lab_pin.sym} 980 4820 0 1 {name=l322 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 4790 0 1 {name=l331 sig_type=std_logic lab=raild_gate}
+C {devices/lab_pin.sym} 940 4820 0 0 {name=l332 sig_type=std_logic lab=PHA}
+C {devices/lab_pin.sym} 980 4850 0 1 {name=l333 sig_type=std_logic lab=step_a}
+C {devices/lab_pin.sym} 980 4820 0 1 {name=l334 sig_type=std_logic lab=VSS}
 T {Cq onto the gate in PHA while UP} 920 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 4820 0 0 {name=MNQB
 l=0.13u
@@ -1189,10 +1228,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 4790 0 1 {name=l323 sig_type=std_logic lab=step_a}
-C {devices/lab_pin.sym} 1220 4820 0 0 {name=l324 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 1260 4850 0 1 {name=l325 sig_type=std_logic lab=step_b}
-C {devices/lab_pin.sym} 1260 4820 0 1 {name=l326 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 4790 0 1 {name=l335 sig_type=std_logic lab=step_a}
+C {devices/lab_pin.sym} 1220 4820 0 0 {name=l336 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 1260 4850 0 1 {name=l337 sig_type=std_logic lab=step_b}
+C {devices/lab_pin.sym} 1260 4820 0 1 {name=l338 sig_type=std_logic lab=VSS}
 T {small, low injection} 1200 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 4820 0 0 {name=MNQC
 l=0.13u
@@ -1202,10 +1241,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1540 4790 0 1 {name=l327 sig_type=std_logic lab=step_b}
-C {devices/lab_pin.sym} 1500 4820 0 0 {name=l328 sig_type=std_logic lab=park_b}
-C {devices/lab_pin.sym} 1540 4850 0 1 {name=l329 sig_type=std_logic lab=charge_q}
-C {devices/lab_pin.sym} 1540 4820 0 1 {name=l330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 4790 0 1 {name=l339 sig_type=std_logic lab=step_b}
+C {devices/lab_pin.sym} 1500 4820 0 0 {name=l340 sig_type=std_logic lab=park_b}
+C {devices/lab_pin.sym} 1540 4850 0 1 {name=l341 sig_type=std_logic lab=charge_q}
+C {devices/lab_pin.sym} 1540 4820 0 1 {name=l342 sig_type=std_logic lab=VSS}
 T {off while parked} 1480 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4820 0 0 {name=MNQD
 l=0.13u
@@ -1215,10 +1254,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 4790 0 1 {name=l331 sig_type=std_logic lab=charge_q}
-C {devices/lab_pin.sym} 1780 4820 0 0 {name=l332 sig_type=std_logic lab=PHB}
-C {devices/lab_pin.sym} 1820 4850 0 1 {name=l333 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 4820 0 1 {name=l334 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 4790 0 1 {name=l343 sig_type=std_logic lab=charge_q}
+C {devices/lab_pin.sym} 1780 4820 0 0 {name=l344 sig_type=std_logic lab=PHB}
+C {devices/lab_pin.sym} 1820 4850 0 1 {name=l345 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 4820 0 1 {name=l346 sig_type=std_logic lab=VSS}
 T {clears Cq in PHB} 1760 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 4820 0 0 {name=MNQE
 l=0.13u
@@ -1228,10 +1267,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2100 4790 0 1 {name=l335 sig_type=std_logic lab=charge_q}
-C {devices/lab_pin.sym} 2060 4820 0 0 {name=l336 sig_type=std_logic lab=PARK}
-C {devices/lab_pin.sym} 2100 4850 0 1 {name=l337 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2100 4820 0 1 {name=l338 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 4790 0 1 {name=l347 sig_type=std_logic lab=charge_q}
+C {devices/lab_pin.sym} 2060 4820 0 0 {name=l348 sig_type=std_logic lab=PARK}
+C {devices/lab_pin.sym} 2100 4850 0 1 {name=l349 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 4820 0 1 {name=l350 sig_type=std_logic lab=VSS}
 T {clears Cq while parked} 2040 4870 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 120 5080 0 0 {name=CQ
 model=cap_cmim
@@ -1240,8 +1279,8 @@ l=4.5u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 5050 0 0 {name=l339 sig_type=std_logic lab=charge_q}
-C {devices/lab_pin.sym} 120 5110 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 5050 0 0 {name=l351 sig_type=std_logic lab=charge_q}
+C {devices/lab_pin.sym} 120 5110 0 1 {name=l352 sig_type=std_logic lab=VSS}
 T {1/40 of the gate node} 80 5130 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 400 5080 0 0 {name=CHG
 model=cap_cmim
@@ -1250,8 +1289,8 @@ l=28.3u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 5050 0 0 {name=l341 sig_type=std_logic lab=raild_gate}
-C {devices/lab_pin.sym} 400 5110 0 1 {name=l342 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 5050 0 0 {name=l353 sig_type=std_logic lab=raild_gate}
+C {devices/lab_pin.sym} 400 5110 0 1 {name=l354 sig_type=std_logic lab=VDD}
 T {gate node, 1/40 step with Cq} 360 5130 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 680 5080 0 0 {name=CRAILD_1
 model=cap_cmim
@@ -1260,8 +1299,8 @@ l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 5050 0 0 {name=l343 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 680 5110 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 5050 0 0 {name=l355 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 680 5110 0 1 {name=l356 sig_type=std_logic lab=VSS}
 T {9.5 pF, 2 pC edge droops 0.2 V} 640 5130 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 960 5080 0 0 {name=CRAILD_2
 model=cap_cmim
@@ -1270,8 +1309,8 @@ l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 960 5050 0 0 {name=l345 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 960 5110 0 1 {name=l346 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 5050 0 0 {name=l357 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 960 5110 0 1 {name=l358 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1240 5080 0 0 {name=CRAILD_3
 model=cap_cmim
 w=30u
@@ -1279,8 +1318,8 @@ l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1240 5050 0 0 {name=l347 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 1240 5110 0 1 {name=l348 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 5050 0 0 {name=l359 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 1240 5110 0 1 {name=l360 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1520 5080 0 0 {name=CRAILD_4
 model=cap_cmim
 w=30u
@@ -1288,8 +1327,8 @@ l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 5050 0 0 {name=l349 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 1520 5110 0 1 {name=l350 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 5050 0 0 {name=l361 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 1520 5110 0 1 {name=l362 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 5080 0 0 {name=CRAILD_5
 model=cap_cmim
 w=30u
@@ -1297,8 +1336,8 @@ l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1800 5050 0 0 {name=l351 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 1800 5110 0 1 {name=l352 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 5050 0 0 {name=l363 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 1800 5110 0 1 {name=l364 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2080 5080 0 0 {name=CRAILD_6
 model=cap_cmim
 w=30u
@@ -1306,8 +1345,8 @@ l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2080 5050 0 0 {name=l353 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 2080 5110 0 1 {name=l354 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2080 5050 0 0 {name=l365 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 2080 5110 0 1 {name=l366 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 120 5340 0 0 {name=CRAILD_7
 model=cap_cmim
 w=30u
@@ -1315,8 +1354,8 @@ l=30u
 m=1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 5310 0 0 {name=l355 sig_type=std_logic lab=RAILD}
-C {devices/lab_pin.sym} 120 5370 0 1 {name=l356 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 5310 0 0 {name=l367 sig_type=std_logic lab=RAILD}
+C {devices/lab_pin.sym} 120 5370 0 1 {name=l368 sig_type=std_logic lab=VSS}
 T {rhigh dividers and bias} 0 -1300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 120 -1200 0 0 {name=RREF1
 w=0.8u

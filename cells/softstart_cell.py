@@ -129,8 +129,11 @@ def softstart(p=P):
     # corners once the target leads RAIL down. Twice as strong, RAIL outran
     # the chain at fast and a stage's input switches locked off.
     c.nmos("MNSKU", "RAIL", "up_b", "sink", 4.0, note="sink only while UP is low")
-    c.nmos("MNSK", "sink", "d1", "VSS", 2.0 * p["sink_ratio"], l=2.0, ng=p["sink_ratio"],
+    c.nmos("MNSK", "sink", "sink_gate", "VSS", 2.0 * p["sink_ratio"], l=2.0, ng=p["sink_ratio"],
            note="%d times MN1, off once the tail is parked" % p["sink_ratio"])
+    c.nmos("MNSGN", "sink_gate", "up_b", "d1", 0.5, note="gate on d1 only while UP is low")
+    c.pmos("MPSGP", "sink_gate", "UP", "d1", 0.5, note="passes d1 near its NMOS threshold")
+    c.nmos("MNSGZ", "sink_gate", "UP", "VSS", 0.5, note="gate held off while UP is high")
 
     c.group("rail sense")
     # RAIL over 3.75, as 4 of 15 units of 200 kOhm

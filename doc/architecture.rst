@@ -43,7 +43,7 @@ det           divider from VOUT (tap at VOUT/6) and comparator against VREF,
 
 The macro's ports are listed below. TM, RST_N, COUNT and PASS belong to the
 test-mode logic (rtl/tmode.sv, section 3.7), which is synthesised on its own
-and runs in Icarus beside the analog netlist in the start-up bench.
+and runs in Icarus beside the analog netlist in a start-up run at tt.
 
 ==========  ====  =========================================================
 port        dir   description
@@ -189,7 +189,11 @@ VDD, which keeps the park step small. Each stage's input switch works only
 while its pump node's low level stays within about \|Vtp\| of IN, so RAIL
 must not fall faster than the chain, and a sink twice as strong let stage 1
 discharge ahead of stage 2 at fast (doc/failures.rst, note 40). The sink
-needs no park switch, because the amplifier's tail is off while parked. The
+device's gate joins the amplifier's mirror node only while UP is low, and is
+held at VSS otherwise: its gate area on that node slowed the regulator's
+start after a park and doubled the pump clock amplitude of the first cycles
+(note 43). The sink needs no park switch, because the amplifier's tail is
+off while parked. The
 regulator's phase margin with loads of 5 to 200 uA is given in the README
 (softstart_stability row).
 
@@ -312,12 +316,13 @@ project's own rows. Figures print as name = value.
 bench                what it runs
 ===================  =====================================================
 startup              the whole macro from rest, EN rising after 12 cycles,
-                     50 pF and 5 uA, to steady state, with tmode in Icarus
-                     beside it at tt (COUNT and PASS); rise, trip cycles,
+                     50 pF and 5 uA, to steady state; rise, trip cycles,
                      stress peaks from the end of the supply ramp, S and
                      the least IN - GA per stage, the largest forward bias
                      of a p+ junction into its well, the bypass state at
-                     the end
+                     the end; at tt a second run of the same macro beside
+                     it carries tmode in Icarus from rest to 152 cycles
+                     after EN (COUNT and PASS)
 restart              two runs side by side, both unloaded (50 pF and the
                      divider): the whole macro from rest, EN rising after
                      12 cycles, 272 cycles to steady state; and the preset

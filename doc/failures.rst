@@ -763,3 +763,48 @@ fast) and re-enable with RAIL at 0.785, 0.754 and 0.686 VDD, against 0.805,
 0.751 and 0.664 in the whole run. The enable runs took 40 to 43 minutes and
 the re-enable runs 19 to 21 minutes, with the nine decks and up to five
 hand runs sharing eight cores.
+
+43. The rail sink's gate slowed the restart from park
+-----------------------------------------------------
+
+The clean-clone CI of 618b1eb (CI-8) missed two rows that CI-7 had met:
+the pump clock amplitude over the first 8 cycles of a clock that starts
+after EN (en_before_clk) gave 0.191, 0.142 and 0.212 VDD at tt, slow and
+fast, against 0.086, 0.088 and 0.130 in CI-7, and the same amplitude after a
+clock pause (clock_pause) 0.158, 0.094 and 0.174 VDD, against 0.085, 0.088
+and 0.085, with a limit of 0.15. In both benches EN stays high, so UP is high
+and the sink's switch MNSKU is off. The sink device MNSK, 32 um by 2 um with
+its gate on the amplifier's mirror node d1, had 16 times the gate area of
+the mirror diode on that node, so after a park d1 came up slowly and the
+regulator let RAIL overshoot its target in the first cycles.
+
+Two forms were run in hand runs of signoff sim at fast (and en_before_clk at
+tt) on the cells of 618b1eb. With MNSK at 16 um by 1 um, a quarter of the
+gate area, en_before_clk gave 0.0857 VDD at tt and 0.1302 at fast, and the
+disable_unloaded bench at fast parked with RAIL at 0.434 VDD against 0.401,
+a weaker sink. With MNSK's gate switched to d1 only while UP is low (an NMOS
+and a PMOS of 0.5 um in parallel) and held at VSS by a third 0.5 um NMOS
+otherwise, en_before_clk gave 0.0857 VDD at tt and 0.1293 at fast, and
+disable_unloaded at fast gave 1.0650, 1.0322 and 1.0313 VDD with RAIL at
+0.400 VDD at the park, against 1.0650, 1.0337 and 1.0313 and 0.401 before.
+The switched gate was kept, so the sink draws what it did while UP is low.
+
+44. Start-up run at tt ran out of its minutes
+---------------------------------------------
+
+In CI-8 the start-up run at tt, which carried tmode in Icarus through
+d_cosim, reached 74.9 of 76 us when the bench's 100 minutes ran out, so
+every row of the start-up bench had no value at tt, and the whole CI took
+105 minutes. In CI-7 the same run had taken 90 minutes. The co-simulation
+nearly triples the time points of a whole-macro run (ci_time in
+signoff/pending), and the start-up run was the longest of the sign-off.
+
+The start-up bench now runs at tt two decks side by side that include the
+same macro and sources (benches/startup.spice): startup.sp without the
+logic, to 76 us, and tmode_run.sp with tmode in Icarus, from rest to 152
+cycles after EN (44 us), which ends once the detector has tripped (about
+107 cycles) and tmode has latched COUNT and PASS. COUNT and PASS are read
+from the second run, the other figures from the first. At slow and fast the
+bench runs startup.sp alone, as before. The start-up run's second attempt
+now starts beside the first at the lowest priority, as the restart bench's
+does.

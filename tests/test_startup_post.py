@@ -61,3 +61,8 @@ def test_level_between_rails_fails(tmp_path):
     rawwriter.write(tmp_path / "run.raw", vectors)
     with pytest.raises(stress.StressError):
         startup_post.test_mode(tmp_path / "run.raw")
+
+
+def test_test_mode_flag_without_a_raw_file_fails():
+    with pytest.raises(stress.StressError):
+        startup_post.main(["startup.raw", "--test-mode-typical"])
