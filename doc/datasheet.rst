@@ -129,9 +129,9 @@ the end of the supply ramp on. The stress peak at slow comes on stage 2 at the
 soft start's bypass hand-over, and at fast on the doubler's output PMOS.
 
 The test mode in the whole macro, the model and the logic are judged as
-below. The start-up figures come from signoff sim of the start-up bench at
-tt on commit 5ab1db6 (tmode in Icarus beside the macro, extracted stage and
-dbl), the model's from signoff sim of the model bench at each corner on
+below. The start-up figures come from the tmode run of the start-up bench
+at tt in CI-9, the clean-clone run of f6be907 (tmode in Icarus beside the
+macro, extracted stage and dbl), the model's from signoff sim of the model bench at each corner on
 commits 6ddb959 (tt) and 6b2bfc9 (slow, fast), and the logic and flow
 figures from tb/run_logic.py on 9f74452 and flow/run_flow.py on e4f21fc.
 CI-7 gave the same figures for every row of this table.
@@ -139,7 +139,7 @@ CI-7 gave the same figures for every row of this table.
 ========================  ==================  ==========================================  ==============
 row                       limit               figure                                      bench
 ========================  ==================  ==========================================  ==============
-test-mode COUNT           1 to 240 cycles     107 at tt (trip at 107.22 cycles)                              startup
+test-mode COUNT           1 to 240 cycles     107 at tt (trip at 107.17 cycles)                              startup
 test-mode PASS            1                   1 at tt                               startup
 model agreement           at most 80 mV       17.1 mV slow, 0.4 mV tt, 0.6 mV fast                             model
 test-mode bench           0 failures          0 of 20 cases (Icarus)                      logic

@@ -823,3 +823,85 @@ of the project. Its numbers are estimates unless a run is named.
      - Outside documents are cited by title and section. The project's
        own files are referred to by path, as elsewhere in this document.
      - none
+
+12. Review of the switched sink gate and the split benches
+----------------------------------------------------------
+
+The rail sink's gate switch (doc/failures.rst, note 43) and the split
+start-up and restart benches (notes 42 and 44) were given, with the
+specification and doc/architecture.rst, to a fresh reviewer, who read the
+two documents only and ran nothing. Its numbers are hand estimates. The
+runs named in the answers are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by, result
+   * - E1
+     - When UP falls, the discharged sink gate shares charge with d1, so
+       the regulator may jump at every disable, and EN falling during the
+       ramp could then put about 1.33 VDD across an output switch.
+     - major (estimate)
+     - Not changed. The disable benches start from steady state, and
+       their peaks did not move with the switch (hand run of
+       disable_unloaded at fast: 1.0650, 1.0322, 1.0313 VDD). No bench
+       lowers EN during the ramp.
+     - disable rows at every corner; ramp_disable listed in signoff/pending
+   * - E2
+     - No bench re-enables an unloaded chain after a park, where the
+       output has fallen only about 37 mV.
+     - major (estimate)
+     - Not built.
+     - unloaded_reenable listed in signoff/pending
+   * - E3
+     - The test-mode logic runs on transistors at tt only, in a run
+       beside the recorded one, which stops 152 cycles after EN.
+     - major
+     - The co-simulation nearly triples the time points of a whole-macro
+       run. RST_N is released 8 cycles before EN. COUNT is compared with
+       the trip cycles of the start-up run. A trip after 152 cycles
+       leaves PASS low, which fails startup_pass.
+     - startup_count and startup_pass at tt, 107 and 1 with the trip at
+       107.17 cycles (CI-9); tmode_corners listed in signoff/pending
+   * - E4
+     - The cure of note 43 needs UP to rise before the amplifier's tail
+       turns on at a start after a park.
+     - major (estimate)
+     - UP is EN through two inverters in ckdrv, and in en_before_clk and
+       clock_pause EN stays high, so UP is high through the park and the
+       switch is open. While parked with UP low the gate sits on d1 as it
+       did before the switch.
+     - en_before_clk_amplitude and clock_pause_amplitude; hand runs of
+       en_before_clk gave 0.0857 VDD at tt and 0.1293 at fast
+   * - E5
+     - The regulator's stability with UP low and the switch in the sink
+       path is not shown.
+     - major (estimate)
+     - The hand run of section 11 (D4) had the sink gate on d1 directly.
+       Not run with the switch.
+     - sink_switch listed in signoff/pending
+   * - E6
+     - At slow and 1.08 V both halves of the 0.5 um switch may conduct
+       only weakly, so the sink may start late.
+     - minor
+     - Not swept. The disable benches at slow run with the switch.
+     - disable_unloaded at slow; sink_switch listed in signoff/pending
+   * - E7
+     - The early re-enable run ends 82 cycles after re-enable, before the
+       bypass closes.
+     - minor
+     - In the whole restart runs on 681d906 the part after EN fell set no
+       peak up to 194 cycles after the re-enable (doc/failures.rst, note
+       42), so the run ends once the re-enable transient has passed.
+     - restart rows
+   * - E8
+     - The switch and its clamp may overlap at a UP edge, and the open
+       switch leaks from d1 at fast and 85 C.
+     - minor
+     - Not run.
+     - sink_switch listed in signoff/pending

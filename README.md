@@ -46,7 +46,9 @@ same figures again, and the same figures as the hand runs named for the
 model, logic, flow and test-mode rows. The soft start has since gained a
 rail sink that acts only while EN is low, so the rows of the benches that
 lower EN (restart, disable and re-enable) name their runs on the
-cells of 681d906.
+cells of 681d906 or later. CI-9, the clean-clone run of f6be907 with the
+sink's gate switched (doc/failures.rst, note 43), gave the CI-7 figures
+for the start-up rows at every corner.
 The datasheet, `doc/datasheet.rst`, gives the same results with the model's
 fitted parameters, the test mode's registers and the layouts.
 
@@ -90,7 +92,7 @@ fitted parameters, the test mode's registers and the layouts.
 | setup_slack | at least 0 ns | 24.21 ns (slow, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
 | hold_slack | at least 0 ns | 0.104 ns (fast, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
 | route_violations | 0 | 0 | routed tmode | flow (flow/run_flow.py, e4f21fc) |
-| startup_count, startup_pass (own) | 1 to 240 cycles; 1, tt | 107 (trip at 107.22 cycles); 1 | extracted stage and dbl, tmode in Icarus | startup (signoff sim, 5ab1db6, tt) |
+| startup_count, startup_pass (own) | 1 to 240 cycles; 1, tt | 107 (trip at 107.17 cycles); 1 | extracted stage and dbl, tmode in Icarus | startup, its tmode run at tt (CI-9) |
 
 The stress peaks of the start-up come on stage 2 at the bypass hand-over at
 slow and tt and on the doubler's MOBP at fast, where each pump clock edge
