@@ -808,3 +808,15 @@ from the second run, the other figures from the first. At slow and fast the
 bench runs startup.sp alone, as before. The start-up run's second attempt
 now starts beside the first at the lowest priority, as the restart bench's
 does.
+
+45. Model bench ran out of its minutes at fast
+----------------------------------------------
+
+On the cells of 725a31b the preset whole macro at 5 uA stops at fast at
+21.26 us with a 7 ns step and at 18.26 us with 5 ns, in the steady_loaded
+bench and in the model bench's loaded run alike, and runs through at 3 ns
+(steady_loaded in CI-9, the clean-clone run of f6be907). The model bench
+runs its block decks first and its loaded run after them, so in CI-9 its
+third attempt at fast started 28 minutes into the bench's 40 and had
+reached 11 of about 25 us after 8 minutes. The bench now has 90 minutes,
+as steady_loaded has.
