@@ -67,10 +67,10 @@ def main(raws):
     if not stress_only:
         arguments += ["--gate-line", "xmacro.gpa", "ga", "--gate-line", "xmacro.gpb", "gb"]
     status = stress.main(arguments)
-    latched = test_mode(folder / (test_raw or raws[0]))
-    if test_raw and not latched:
-        raise stress.StressError(f"{test_raw} holds no test-mode outputs")
-    if latched:
+    if test_raw:
+        latched = test_mode(folder / test_raw)
+        if not latched:
+            raise stress.StressError(f"{test_raw} holds no test-mode outputs")
         print(f"tm_count = {latched[0]}")
         print(f"tm_pass = {latched[1]}")
     return status
