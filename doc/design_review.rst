@@ -517,8 +517,8 @@ with that as their answer.
        (signoff sim on c2583cb); with the sink, 1.758 VDD at fast. No
        minimum park length was added, and a runt park has no bench.
      - disable_parked, disable_rail, disable_gate_source, _drain,
-       _well; park_reenable then re-enables 12 to 13 cycles into park
-       (reenable rows, unmet at tt and fast, doc/failures.rst note 33);
+       _well; park_reenable then re-enables 16 to 17 cycles into park
+       (reenable rows, unmet at tt, doc/failures.rst notes 33 and 46);
        disable_park listed for the runt park
    * - W4
      - A supply rise from 1.08 to 1.32 V within about 1 us while running

@@ -820,3 +820,23 @@ runs its block decks first and its loaded run after them, so in CI-9 its
 third attempt at fast started 28 minutes into the bench's 40 and had
 reached 11 of about 25 us after 8 minutes. The bench now has 90 minutes,
 as steady_loaded has.
+
+46. The re-enable bench passed by its instant
+---------------------------------------------
+
+CI-9 gave the reenable rows 1.0841, 1.0726 and 1.0669 VDD at slow, tt and
+fast, every peak 0.14 us after EN fell, so the three rows listed as unmet
+at tt passed, and the clean-clone CI of a1a79fa failed its sign-off on
+those pending rows, with nothing failing under them. Nothing had been changed to mend the
+re-enable. benches/stress.py over CI-9's raw files from EN rising at 14 us
+gave 1.064, 1.052 and 1.037 VDD on a doubler device at the EN edge, and
+0.73 VDD on stage 2's M3B, which had peaked at 1.211 VDD in CI-8 (618b1eb,
+before the sink's gate switch). Signoff sim of the same bench at tt on the
+working tree of a1a79fa with EN rising at 12, 13, 15 and 16 us gave 1.2011,
+1.2076, 1.2128 and 1.2107 VDD, each on stage 2's M3B and Mb2B 22 cycles after
+EN rose, as in note 33. The fault is still there; the 14 us instant missed
+it, and why it did was not found. The bench now raises EN at 15 us, the
+highest of those instants, and runs to 29 us, so 56 cycles still follow.
+Signoff sim at each corner on that deck gave 1.2128 VDD at tt (unmet),
+1.0840 at slow and 1.0668 at fast, the last two at EN falling. The other
+instants were run at tt only.

@@ -64,19 +64,19 @@ fitted parameters, the test mode's registers and the layouts.
 | stress_gate_source | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.065 fast | extracted stage and dbl | startup |
 | stress_gate_drain | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.053 fast | extracted stage and dbl | startup |
 | stress_gate_well | at most 1.10 VDD | 1.092 slow, 1.054 tt, 1.052 fast | extracted stage and dbl | startup |
-| restart_gate_source | at most 1.10 VDD | 1.064 slow, 1.051 tt, 1.065 fast | extracted stage and dbl | restart (signoff sim at each corner, dd73b30) |
-| restart_gate_drain | at most 1.10 VDD | 1.063 slow, 1.051 tt, 1.035 fast | extracted stage and dbl | restart (as restart_gate_source) |
-| restart_gate_well | at most 1.10 VDD | 1.059 slow, 1.056 tt, 1.057 fast | extracted stage and dbl | restart (as restart_gate_source) |
+| restart_gate_source | at most 1.10 VDD | 1.064 slow, 1.052 tt, 1.065 fast | extracted stage and dbl | restart (CI-9) |
+| restart_gate_drain | at most 1.10 VDD | 1.063 slow, 1.051 tt, 1.036 fast | extracted stage and dbl | restart (CI-9) |
+| restart_gate_well | at most 1.10 VDD | 1.059 slow, 1.056 tt, 1.057 fast | extracted stage and dbl | restart (CI-9) |
 | forward_bias (own) | at most 0.3 V | unmet: 0.971 V slow, 0.882 V tt, 0.855 V fast | extracted stage and dbl | startup |
 | bypass_closed (own) | 1 | 1 at every corner | extracted stage and dbl | startup |
 | en_before_clk rows (own) | parked; at most 0.15 VDD | parked; 0.086 tt, 0.088 slow, 0.130 fast | extracted stage and dbl | en_before_clk |
 | clock_pause rows (own) | parked; rail at most 0.1 VDD; at most 0.15 VDD | parked; rail 0.000; 0.085 tt, 0.088 slow, 0.085 fast | extracted stage and dbl | clock_pause |
 | clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.379 tt, 1.322 slow, 1.403 fast (56 cycles after the clock returns) | extracted stage and dbl | clock_pause (signoff sim, working tree of 0c7f9c5) |
-| disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked after 35.2 (tt), 35.8 (slow) and 34.5 (fast) cycles; rails 0.000 | extracted stage and dbl | disable_park (signoff sim, cells of 681d906) |
-| disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0840 slow, 1.0725 tt, 1.0668 fast; gate-well 1.0835, 1.0718, 1.0658 | extracted stage and dbl | disable_park (signoff sim, cells of 681d906) |
-| unloaded disable rows (own) | parked; at most 1.10 VDD | parked after 35.8 (slow), 35.2 (tt) and 34.6 (fast) cycles; gate-source 1.0453 slow, 1.0501 tt, 1.0650 fast; gate-drain 1.0453, 1.0325, 1.0337; gate-well 1.0447, 1.0317, 1.0313 | extracted stage and dbl | disable_unloaded (signoff sim, cells of 681d906) |
-| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable (signoff sim, cells of 681d906) |
-| reenable stress (own) | at most 1.10 VDD | unmet at tt: gate-drain 1.0840 slow, 1.2113 tt, 1.0668 fast; gate-well 1.0835, 1.1991, 1.0658 | extracted stage and dbl | park_reenable (signoff sim, cells of 681d906) |
+| disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | disable_park (CI-9) |
+| disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 | extracted stage and dbl | disable_park (CI-9) |
+| unloaded disable rows (own) | parked; at most 1.10 VDD | parked at every corner; gate-source 1.0457 slow, 1.0502 tt, 1.0650 fast; gate-drain 1.0457, 1.0325, 1.0322; gate-well 1.0451, 1.0318, 1.0313 | extracted stage and dbl | disable_unloaded (CI-9) |
+| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable, EN at 15 us (signoff sim at each corner, a1a79fa) |
+| reenable stress (own) | at most 1.10 VDD | unmet at tt: gate-drain 1.0840 slow, 1.2128 tt, 1.0668 fast; gate-well 1.0835, 1.2006, 1.0658 | extracted stage and dbl | park_reenable, EN at 15 us (signoff sim at each corner, a1a79fa) |
 | phase_gaps (own) | at least 1 ns | 1.68 to 1.82 ns tt, 2.11 to 2.30 ns slow, 1.53 to 1.64 ns fast (10 samples each) | extracted dbl, schematic ckdrv | phases |
 | trip_chatter (own) | 1 edge | 1 at every corner | schematic | trip_ripple |
 | softstart_phase_margin (own) | at least 45 deg | 73.1 tt, 76.3 slow, 76.7 fast deg | schematic | softstart_stability |
