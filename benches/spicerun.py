@@ -21,6 +21,12 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 # configuration bound it.
 MAX_STEPS = ("7n", "5n", "3n")
 
+# The preset macro at 5 uA stops at fast at 21.26 us with a 7 ns step and at
+# 18.26 us with 5 ns on the cells of 725a31b (doc/failures.rst, notes 45 and
+# 47), so its runs at fast start at 3 ns; the other corners keep the whole
+# sequence.
+FAST_FIRST_STEP = "3n"
+
 # The paired attempt runs beside the first at the lowest priority, so it
 # takes only cores that no other run is using, with a step that costs about
 # as much as 7 ns.
@@ -81,11 +87,19 @@ def _finish(folder, process, log, name, timeout=None):
     return returncode == 0 and not STALLED.search(text), text
 
 
-def run(folder, deck, name="run.sp", timeout=None):
+def steps(fast_first=False):
+    """The maximum steps to try in turn: from FAST_FIRST_STEP on at fast
+    where the bench asks for it, else the whole sequence."""
+    if fast_first and os.environ.get("SIGNOFF_CORNER") == "fast":
+        return MAX_STEPS[MAX_STEPS.index(FAST_FIRST_STEP):]
+    return MAX_STEPS
+
+
+def run(folder, deck, name="run.sp", timeout=None, fast_first=False):
     """Runs deck text in folder, repeating a stalled run with a smaller step; the log text and attempts."""
     if not TRAN.search(deck):
         raise RunError("the deck has no tran card of the form tran STEP STOP START MAXSTEP")
-    for attempt, step in enumerate(MAX_STEPS, start=1):
+    for attempt, step in enumerate(steps(fast_first), start=1):
         clean, text = _finish(folder, *_start(folder, deck, step, name), name, timeout)
         if clean:
             return text, attempt
@@ -146,6 +160,11 @@ def main(argv):
     # benches, whose repeat would otherwise run past their minutes.
     paired = bool(argv) and argv[0] == "--paired"
     argv = argv[1:] if paired else argv
+    # --fast-3n starts the run at FAST_FIRST_STEP at the fast corner.
+    fast_first = bool(argv) and argv[0] == "--fast-3n"
+    argv = argv[1:] if fast_first else argv
+    if paired and fast_first:
+        raise RunError("--paired and --fast-3n do not go together")
     # --beside runs a second deck at the same time in a folder of its own,
     # named after it, with the plain repeat; the post command reads its
     # files there. --beside-typical does so at the typical corner only.
@@ -160,7 +179,10 @@ def main(argv):
     deck = compose(ROOT / argv[0])
     spiceinit(folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(run_paired if paired else run, folder, deck)
+        if paired:
+            first = pool.submit(run_paired, folder, deck)
+        else:
+            first = pool.submit(run, folder, deck, fast_first=fast_first)
         second = None
         if beside:
             beside_folder = folder / beside.stem

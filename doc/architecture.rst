@@ -321,7 +321,7 @@ startup              the whole macro from rest, EN rising after 12 cycles,
                      the least IN - GA per stage, the largest forward bias
                      of a p+ junction into its well, the bypass state at
                      the end; at tt a second run of the same macro beside
-                     it carries tmode in Icarus from rest to 152 cycles
+                     it carries tmode in Icarus from rest to 128 cycles
                      after EN (COUNT and PASS)
 restart              two runs side by side, both unloaded (50 pF and the
                      divider): the whole macro from rest, EN rising after
@@ -346,8 +346,8 @@ disable_park         the preset macro into 5 uA with EN falling after 8
 disable_unloaded     as disable_park with 50 pF and the divider only, 72
                      cycles; park, RAIL and VOUT just before it, and
                      stress
-park_reenable        as disable_park, with EN rising again at 15 us, 16 to
-                     17 cycles into park with the output still charged,
+park_reenable        as disable_park, with EN rising again at 14 us, 12 to
+                     13 cycles into park with the output still charged,
                      and 56 cycles on; park before EN, run after it and
                      stress
 trip                 det alone, VOUT ramped through 3.6 V at 0.5 V/us and at

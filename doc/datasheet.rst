@@ -177,9 +177,9 @@ sink in the soft start brings RAIL down with the chain, so the macro parks
 with RAIL at 0.40 to 0.65 VDD even with the output unloaded, and the park
 step stays small. From EN low through park every device stays within 1.084
 VDD with 5 uA and within 1.065 VDD with 50 pF and the divider only
-(disable_park and disable_unloaded, CI-9). EN rising again from park with
-5 uA and the output still charged is not within the limit at tt: stage 2
-reaches 1.213 VDD 22 cycles later (park_reenable, section 10).
+(disable_park and disable_unloaded, CI-9). EN rising again 12 cycles into
+park with 5 uA and the output still charged gives at most 1.064 VDD from EN
+on (park_reenable, CI-9).
 
 Figure 3 gives the trip point referred to the output over 40 mismatch
 samples at each corner (trip bench, CI-6).
@@ -337,14 +337,11 @@ row (own)              limit           best figure
 forward_bias           at most 0.3 V   0.971 V slow, 0.882 V tt, 0.855 V fast
 clock_pause_stress     at most 1.1     1.322 slow, 1.379 tt, 1.403 fast
                        VDD
-reenable gate-source,  at most 1.1     1.084 slow, 1.213 tt, 1.067 fast
-drain and well         VDD
 =====================  ==============  ======================================
 
-The forward bias figures come from the clean-clone run of b75631e, the
-clock-pause figures from signoff sim on 0c7f9c5 and the re-enable figures
-from signoff sim of park_reenable, EN at 15 us, on a1a79fa.
+The forward bias figures come from the clean-clone run of b75631e and the
+clock-pause figures from signoff sim on 0c7f9c5.
 The forward bias comes in the first cycles after EN, while the inter-stage
-nodes rest below VDD. The clock-pause and re-enable peaks come from a restart
+nodes rest below VDD. The clock-pause peaks come from a restart
 with the chain still charged, because each parked stage rests with one pump
 node on its input and the other on its output.

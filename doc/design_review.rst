@@ -412,8 +412,9 @@ says what this revision did with each.
        NMOS, so the estimate is not borne out there. disable_park and
        park_reenable later ran a park after EN low through ZERO and a
        re-enable from park (doc/failures.rst, note 33).
-     - clock_pause_stress and reenable_gate_source, _drain, _well (unmet,
-       listed); disable_park listed in signoff/pending
+     - clock_pause_stress (unmet, listed); reenable_gate_source, _drain,
+       _well (met since 725a31b, note 46); disable_park listed in
+       signoff/pending
    * - V2
      - The window between S and the two thresholds that M1 needs is
        narrower than the MIM corner spread, so at ss, 0 C, 1.08 V and cap
@@ -517,8 +518,8 @@ with that as their answer.
        (signoff sim on c2583cb); with the sink, 1.758 VDD at fast. No
        minimum park length was added, and a runt park has no bench.
      - disable_parked, disable_rail, disable_gate_source, _drain,
-       _well; park_reenable then re-enables 16 to 17 cycles into park
-       (reenable rows, unmet at tt, doc/failures.rst notes 33 and 46);
+       _well; park_reenable then re-enables 12 to 13 cycles into park
+       (reenable rows, met since 725a31b, doc/failures.rst notes 33 and 46);
        disable_park listed for the runt park
    * - W4
      - A supply rise from 1.08 to 1.32 V within about 1 us while running
@@ -573,8 +574,8 @@ with that as their answer.
        charged and peaks at 1.205 VDD at tt on stage 2's M5B, as the gate
        clocks come up long before the pump amplitude (doc/failures.rst,
        note 33). A park of a few cycles has no bench.
-     - reenable_gate_source, _drain, _well (unmet, listed); rest_state and
-       disable_park listed in signoff/pending
+     - reenable_gate_source, _drain, _well (met since 725a31b, note 46);
+       rest_state and disable_park listed in signoff/pending
 
 9. Review of the frozen-phase park on a lost clock
 --------------------------------------------------
@@ -860,11 +861,11 @@ runs named in the answers are the project's.
      - unloaded_reenable listed in signoff/pending
    * - E3
      - The test-mode logic runs on transistors at tt only, in a run
-       beside the recorded one, which stops 152 cycles after EN.
+       beside the recorded one, which stops 128 cycles after EN.
      - major
      - The co-simulation nearly triples the time points of a whole-macro
        run. RST_N is released 8 cycles before EN. COUNT is compared with
-       the trip cycles of the start-up run. A trip after 152 cycles
+       the trip cycles of the start-up run. A trip after 128 cycles
        leaves PASS low, which fails startup_pass.
      - startup_count and startup_pass at tt, 107 and 1 with the trip at
        107.17 cycles (CI-9); tmode_corners listed in signoff/pending

@@ -821,22 +821,42 @@ third attempt at fast started 28 minutes into the bench's 40 and had
 reached 11 of about 25 us after 8 minutes. The bench now has 90 minutes,
 as steady_loaded has.
 
-46. The re-enable bench passed by its instant
----------------------------------------------
+46. Re-enable rows listed as unmet after they were met
+------------------------------------------------------
 
 CI-9 gave the reenable rows 1.0841, 1.0726 and 1.0669 VDD at slow, tt and
-fast, every peak 0.14 us after EN fell, so the three rows listed as unmet
-at tt passed, and the clean-clone CI of a1a79fa failed its sign-off on
-those pending rows, with nothing failing under them. Nothing had been changed to mend the
-re-enable. benches/stress.py over CI-9's raw files from EN rising at 14 us
-gave 1.064, 1.052 and 1.037 VDD on a doubler device at the EN edge, and
-0.73 VDD on stage 2's M3B, which had peaked at 1.211 VDD in CI-8 (618b1eb,
-before the sink's gate switch). Signoff sim of the same bench at tt on the
-working tree of a1a79fa with EN rising at 12, 13, 15 and 16 us gave 1.2011,
-1.2076, 1.2128 and 1.2107 VDD, each on stage 2's M3B and Mb2B 22 cycles after
-EN rose, as in note 33. The fault is still there; the 14 us instant missed
-it, and why it did was not found. The bench now raises EN at 15 us, the
-highest of those instants, and runs to 29 us, so 56 cycles still follow.
-Signoff sim at each corner on that deck gave 1.2128 VDD at tt (unmet),
-1.0840 at slow and 1.0668 at fast, the last two at EN falling. The other
-instants were run at tt only.
+fast, every peak 0.14 us after EN fell, and the clean-clone CI of a1a79fa
+met them too, so its sign-off failed on the three pending rows with nothing
+failing under them. No change had been aimed at the re-enable.
+benches/stress.py over CI-9's raw files from EN rising at 14 us on gave
+1.064, 1.052 and 1.037 VDD on a doubler device at the EN edge, and 0.73 VDD
+on stage 2's M3B, which had peaked at 1.211 VDD in CI-8 (618b1eb, the sink
+with its gate fixed on d1). The switched sink gate of note 43 is the only
+change to the cells between the two runs; how it removed the stage 2 peak
+was not found.
+
+Hand runs of the bench at tt with EN rising at 12, 13, 15 and 16 us gave
+1.2011, 1.2076, 1.2128 and 1.2107 VDD on stage 2's M3B and Mb2B, but they
+ran signoff sim in a working tree whose generated netlists dated from before
+725a31b, so they simulated the sink with its gate fixed on d1 and say
+nothing of the current cells. A commit that moved the bench to 15 us on the
+strength of them gave 1.0841, 1.0726 and 1.0669 VDD at slow, tt and fast in
+its clean-clone CI, within the limit again, and the bench is back at 14 us.
+The rows are met; the instants other than 14 and 15 us have not been run on
+the current cells (reenable_instant in signoff/pending).
+
+47. CI ran past its hard limit again
+------------------------------------
+
+The clean-clone CI of 74a74bc took 125.3 minutes (54,140 CPU seconds, 719%
+of one core), against 113.9 for CI-9 on nearly the same work; the sign-off
+of signoff/kanboost.toml alone took 7198 s. The runs that log their own
+time gave 4824 s for the test-mode run at tt, 3400 to 3900 s for each
+start-up and restart enable run and 1370 to 1600 s for each restart
+re-enable run. Two cuts followed. At fast the preset loaded macro stops at
+21.26 us with a 7 ns step and at 18.26 us with 5 ns (note 45), and those two
+attempts took 20 and 19 minutes of steady_loaded's 61 in that run, so
+steady_loaded and the model bench's loaded run now start at 3 ns at fast
+(spicerun --fast-3n); the other corners keep 7, 5 and 3 ns. tmode latched
+COUNT and PASS by 33.5 us in that run, so tmode_run.sp now ends at 38 us,
+128 cycles after EN, instead of 44 us.

@@ -78,7 +78,7 @@ def macro(folder, header, netlist):
     spicerun.spiceinit(folder)
     try:
         text, attempts = spicerun.run(folder, deck(ROOT / "model" / "macro_loaded.sp", header, netlist),
-                                      name="macro_loaded.sp")
+                                      name="macro_loaded.sp", fast_first=True)
     except spicerun.RunError as error:
         raise BenchError(f"macro_loaded: {error}") from None
     if ERROR.search(text):

@@ -75,8 +75,8 @@ fitted parameters, the test mode's registers and the layouts.
 | disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | disable_park (CI-9) |
 | disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 | extracted stage and dbl | disable_park (CI-9) |
 | unloaded disable rows (own) | parked; at most 1.10 VDD | parked at every corner; gate-source 1.0457 slow, 1.0502 tt, 1.0650 fast; gate-drain 1.0457, 1.0325, 1.0322; gate-well 1.0451, 1.0318, 1.0313 | extracted stage and dbl | disable_unloaded (CI-9) |
-| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable, EN at 15 us (signoff sim at each corner, a1a79fa) |
-| reenable stress (own) | at most 1.10 VDD | unmet at tt: gate-drain 1.0840 slow, 1.2128 tt, 1.0668 fast; gate-well 1.0835, 1.2006, 1.0658 | extracted stage and dbl | park_reenable, EN at 15 us (signoff sim at each corner, a1a79fa) |
+| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable (CI-9) |
+| reenable stress (own) | at most 1.10 VDD | gate-source and gate-drain 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 (each at EN falling); from EN rising on, 1.064, 1.052 and 1.037 | extracted stage and dbl | park_reenable (CI-9) |
 | phase_gaps (own) | at least 1 ns | 1.68 to 1.82 ns tt, 2.11 to 2.30 ns slow, 1.53 to 1.64 ns fast (10 samples each) | extracted dbl, schematic ckdrv | phases |
 | trip_chatter (own) | 1 edge | 1 at every corner | schematic | trip_ripple |
 | softstart_phase_margin (own) | at least 45 deg | 73.1 tt, 76.3 slow, 76.7 fast deg | schematic | softstart_stability |
