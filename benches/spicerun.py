@@ -33,7 +33,10 @@ FAST_FIRST_STEP = "3n"
 PAIRED_STEP = "4n"
 PAIRED_NICENESS = 19
 
-STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|singular matrix|no simulations run")
+STOPPED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|no simulations run")
+SINGULAR = re.compile(r"(?i)singular matrix")
+STEPPING_DONE = re.compile(r"(?i)(gmin|source) stepping completed")
+PROGRESS = "Reference value"
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$")
 
@@ -72,6 +75,21 @@ def _start(folder, deck, step, name, niceness=0):
     return process, log
 
 
+def stalled(text):
+    """Whether an ngspice log shows a run that stopped. A singular matrix in
+    the operating point that gmin or source stepping then solves is a node
+    with no DC path (steady_stress runs with no rshunt); one in the transient,
+    or in a log with no transient progress, stops the run."""
+    if STOPPED.search(text):
+        return True
+    operating_point, progress, transient = text.partition(PROGRESS)
+    if not progress:
+        return bool(SINGULAR.search(text))
+    if SINGULAR.search(transient):
+        return True
+    return bool(SINGULAR.search(operating_point)) and not STEPPING_DONE.search(operating_point)
+
+
 def _finish(folder, process, log, name, timeout=None):
     """Whether the run ended cleanly, and its log text. A run past its
     timeout is killed and the time-out raised."""
@@ -84,7 +102,7 @@ def _finish(folder, process, log, name, timeout=None):
     finally:
         log.close()
     text = (folder / f"{Path(name).stem}.log").read_text(errors="replace")
-    return returncode == 0 and not STALLED.search(text), text
+    return returncode == 0 and not stalled(text), text
 
 
 def steps(fast_first=False):

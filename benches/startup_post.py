@@ -53,13 +53,22 @@ def main(raws):
             raise stress.StressError("--test-mode-typical needs a raw file")
         test_raw = raws[at + 1] if os.environ["SIGNOFF_CORNER"] == "tt" else None
         raws = raws[:at] + raws[at + 2:]
+    # --from sets the time from which stress counts, for a run that starts
+    # from the preset steady state and must settle first.
+    start = START
+    if "--from" in raws:
+        at = raws.index("--from")
+        if at + 1 >= len(raws):
+            raise stress.StressError("--from needs a time in seconds")
+        start = float(raws[at + 1])
+        raws = raws[:at] + raws[at + 2:]
     if not raws:
         raise stress.StressError("name the raw files of the run")
     folder = Path(os.environ["SIGNOFF_DIR"])
     arguments = ["--netlist", str(folder / "run.sp"), "--netlist", str(folder / "cells.spice"), "--top", "xmacro"]
     for raw in raws:
         arguments += ["--raw", str(folder / raw)]
-    arguments += ["--vdd", os.environ["SIGNOFF_VDD"], "--start", str(START), "--scope", "xmacro.xdbl"]
+    arguments += ["--vdd", os.environ["SIGNOFF_VDD"], "--start", str(start), "--scope", "xmacro.xdbl"]
     for stage in STAGES:
         arguments += ["--scope", stage]
         if not stress_only:
@@ -79,6 +88,6 @@ def main(raws):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (stress.StressError, rawfile.RawError, OSError, KeyError) as error:
+    except (stress.StressError, rawfile.RawError, OSError, KeyError, ValueError) as error:
         print(f"startup_post: error: {error}", file=sys.stderr)
         sys.exit(1)

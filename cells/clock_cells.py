@@ -136,6 +136,11 @@ def dbl(p=P):
     c.group("park detect")
     c.nand2("PKD", "PDA", "PDB", "parked_b", 0.5, 1.0, note="PDA and PDB are high together only while parked")
     c.inv("PKI", "parked_b", "parked", 0.5, 1.0, note="park detect")
+    c.pmos("MPHOLDA", "hold_b", "RAIL", "VDD", 4.0,
+           note="holds the keeper pull-ups off until RAIL passes about 0.7 VDD, where the cascodes are off")
+    c.pmos("MPHOLDB", "hold_b", "parked_b", "VDD", 1.0, note="keeper pull-ups off while parked")
+    c.nmos("MNHOLDA", "hold_b", "RAIL", "net_hold", 0.15, note="weak, for a high threshold on RAIL")
+    c.nmos("MNHOLDB", "net_hold", "parked_b", "VSS", 0.15, note="weak, for a high threshold on RAIL")
 
     for ph, node, other, gp, pd in (("A", "CKP", "B", "GPA", "PDA"), ("B", "CKPB", "A", "GPB", "PDB")):
         aux = "aux_" + ph.lower()
@@ -157,6 +162,8 @@ def dbl(p=P):
             keep = "keep_" + net.lower()
             c.nmos("MK%sC" % tag, net, "VDD", keep, 0.3, note="cascode keeps VGD within VDD while %s runs" % net)
             c.nmos("MK%sS" % tag, keep, "parked", "VSS", 0.15, note="holds %s at VSS while parked" % net)
+            c.pmos("MK%sP" % tag, keep, "hold_b", "VDD", 0.5,
+                   note="holds the keeper node within 0.06 V of VDD at each edge of %s" % net)
         c.group("phase %s gate clock output" % ph)
         c.pmos("MO%sP" % ph, gp, "RAIL", node, 12.0, b=node,
                note="holds GP within 0.1 V of the doubler node when the stages kick it")

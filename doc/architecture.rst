@@ -153,8 +153,22 @@ switch on PD. Each GP line drives the C1 capacitors of four stages, and
 each pump clock edge kicks GP through them; the PMOS is wide enough to hold
 GP within about 0.1 V of its doubler node there (doc/failures.rst, note 29). While
 parked, RAILD is at VSS, and CKP, CKPB and both auxiliary nodes are held at
-VSS, each by a cascoded NMOS keeper whose cascode has its gate on VDD. The
-CKD drivers have an NMOS half in their pull-up like the pump clock drivers,
+VSS, each by a cascoded NMOS keeper whose cascode has its gate on VDD.
+
+While the pump runs, a 0.15 um PMOS holds the node between each cascode and
+its switch at VDD. Left floating, that node was lifted by every rise of its
+doubler node through the cascode and the wiring beside it, and put 1.10 VDD
+on the switch at fast (doc/failures.rst, note 48). The four pull-ups share
+one gate, hold_b, from a NAND of RAILD and parked_b. Its RAILD input has a
+4 um PMOS against two 0.15 um NMOS in series, so hold_b falls only once
+RAILD passes about 0.6 VDD (0.57 to 0.67 VDD in a DC sweep of the gate
+alone over the device corners). Through most of the ramp a cascode whose
+source sits near RAILD is on, and a pull-up would feed VDD into the
+doubler and auxiliary nodes through it. A
+pull-up to RAILD instead drained the auxiliary nodes during the ramp and
+drove them 0.6 V below VSS.
+
+The CKD drivers have an NMOS half in their pull-up like the pump clock drivers,
 so CKD never floats while RAILD is low.
 
 3.4 Soft start (softstart)
@@ -233,7 +247,7 @@ simulate their extracted netlists (capacitance only). Each is signed off on
 its own by a configuration of kind analog with one row on the block alone.
 The table below gives the two layouts as extracted by the sign-off of
 signoff/stage.toml (clean-clone run of d9b4333) and signoff/dbl.toml (run
-of 142aca6, with the 12 um output PMOS).
+on the working tree of 535f8cf with the keeper pull-ups).
 
 ======  ================  ============  =======================================
 cell    size (um)         wiring (fF)   floorplan
@@ -241,7 +255,7 @@ cell    size (um)         wiring (fF)   floorplan
 stage   211.4 x 113       339.7         two 3 x 3 arrays of 29.8 um C3 units,
                                         branch B a shifted copy of branch A,
                                         CH between them
-dbl     259.2 x 148.1     636.9         two 4 x 3 arrays (11 CD units and the
+dbl     259.2 x 152.9     778.6         two 4 x 3 arrays (11 CD units and the
                                         8 um auxiliary capacitor), phase A the
                                         mirror image of phase B, devices in one
                                         row below with the park logic between
@@ -257,9 +271,9 @@ against known-answer cases in tests/test_rules.py. The kit's Magic
 technology extracts no n-well junction capacitance, so about 23 fF on WA and
 WB and 30 fF on OUT of each stage are missing from the extracted netlists.
 GA's wiring sets the gate swing at slow (doc/failures.rst, note 23). In
-dbl the weakly driven nets (parked, parked_b, the keeper nodes) and the
-bootstrapped aux_a and aux_b run beside VSS shields, so each couples at
-most 2 fF to any switching net (doc/failures.rst, note 24).
+dbl the weakly driven nets (parked, parked_b, hold_b, the keeper nodes)
+and the bootstrapped aux_a and aux_b run beside VSS shields, so each
+couples at most 2 fF to any switching net (doc/failures.rst, note 24).
 
 3.7 Test-mode logic (tmode)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -336,6 +350,9 @@ steady_unloaded      the whole macro, divider only, every pump node, VOUT
 steady_loaded        as above into 50 pF and 5 uA, from 80 to 160 cycles,
                      ending once two 20-cycle means agree within 5 mV
 idd                  as above, mean supply current and efficiency
+steady_stress        the preset macro with 50 pF and the divider at
+                     fast, 80 cycles with no cshunt or rshunt on any node,
+                     stress over the last 40
 en_before_clk        the whole macro with EN 40 cycles before CLK starts
 clock_pause          the preset macro with CLK stopped for 10 us and 56
                      cycles after it returns; park, restart amplitude and

@@ -169,7 +169,10 @@ CI-6.
 Before EN the largest gate voltage is the supply itself, across the parked
 devices. The peak just after EN comes while the gate clocks come up over 16
 to 24 cycles, and the late rise at slow is the bypass header taking over RAIL
-from the regulator.
+from the regulator. In steady state with 50 pF and the divider, and with no
+shunt elements on any node, every device stays within 1.070 VDD at fast
+over the last 40 of 80 cycles (steady_stress, signoff sim on the working
+tree of 535f8cf with the doubler's keeper pull-ups).
 
 When EN falls with the clock running, the bypass opens, the soft start
 ramps the pump clock rail down and the macro parks after about 35 cycles. A
@@ -297,14 +300,15 @@ stage with both pump capacitors at half size gives 89.97 kOhm there
 The stage and the doubler are drawn by Magic Tcl scripts from the kit's
 device generators and signed off on their own (signoff/stage.toml and
 signoff/dbl.toml, DRC and LVS). Their sizes, as extracted in the sign-off
-runs of CI-6, are listed below.
+runs of CI-6 (stage) and on the working tree of 535f8cf with the keeper
+pull-ups (dbl), are listed below.
 
 ======  ================  ============  ======================================
 cell    size (um)         wiring (fF)   content
 ======  ================  ============  ======================================
 stage   211.4 x 113       339.7         two 3 x 3 arrays of 29.8 um pump
                                         capacitor units, CH between them
-dbl     259.2 x 148.1     636.9         two 4 x 3 arrays, phase A the mirror
+dbl     259.2 x 152.9     778.6         two 4 x 3 arrays, phase A the mirror
                                         of phase B, devices in one row below
 ======  ================  ============  ======================================
 

@@ -906,3 +906,101 @@ runs named in the answers are the project's.
      - minor
      - Not run.
      - sink_switch listed in signoff/pending
+
+13. Review of the doubler keeper pull-ups
+-----------------------------------------
+
+The fault in the first row was found after the plan was built. The plan
+with keeper pull-ups was then given, with the specification, to a fresh
+reviewer twice, first with the pull-ups to RAILD gated by parked and then
+with the pull-ups of section 3.3 of doc/architecture.rst. Each read the two
+documents only and ran nothing, so its numbers are estimates. Findings that
+both reviews made are merged. The runs named in the answers are the
+project's hand runs on the cells with the pull-ups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by, result
+   * - F1
+     - The keeper node between cascode and switch floated while running,
+       and doubler edges lifted it, giving MKCKPBS 1.103 VDD at fast
+       without shunts.
+     - major
+     - 0.5 um PMOS pull-up to VDD, gated by hold_b
+     - steady_gate rows, 1.070 VDD at fast
+   * - G1
+     - Pull-ups to RAILD, gated by parked, drain the doubler and auxiliary
+       nodes through the cascodes while RAILD ramps, and drive the
+       auxiliary nodes below VSS.
+     - blocker
+     - Confirmed by a hand deck of the extracted doubler with RAIL ramped
+       at fast, which took aux_a to -0.60 V. The pull-ups go to VDD and
+       are held off by hold_b until RAILD passes about 0.6 VDD, and the
+       same deck then left aux_a at -0.005 V.
+     - start-up rows; the ramp of aux_a in the hand deck only
+   * - G2
+     - hold_b, parked and parked_b are weakly driven, and an edge coupled
+       onto hold_b could put more than 1.1 VDD on a pull-up.
+     - major (estimate)
+     - hold_b runs between VSS shields with guard lines along its gate
+       stubs, and couples at most 0.66 fF to any switching net against
+       about 38 fF to the supplies. In steady_stress at fast hold_b stayed
+       within 16 mV of VSS and parked within 7 mV.
+     - steady_gate rows at fast
+   * - G3
+     - The bench shows the fault at fast only, no planted fault guards the
+       pull-ups, and no figure shows that the keeper nodes have settled.
+     - major
+     - Not built. The rows run at fast, where the keeper nodes couple and
+       leak most. At slow the preset operating point does not converge
+       without rshunt, and tt is left out for CI time.
+     - shunt_elements and keeper_fault listed in signoff/pending
+   * - G4
+     - Every other bench keeps cshunt and rshunt, and the keeper nodes
+       float until hold_b falls, so the ramp, park and re-enable are
+       judged with elements the layout does not have.
+     - major
+     - Not changed. During the ramp the keeper nodes float as they did
+       before the pull-ups.
+     - shunt_elements listed in signoff/pending
+   * - G5
+     - The stress rows need the new devices in the extracted dbl, with
+       their wells and hold_b's shielding drawn.
+     - major
+     - The pull-ups and the NAND are drawn by layout/dbl.tcl in the VDD
+       well group of the device row. DRC and LVS pass (signoff/dbl.toml),
+       layout/rules.py passes, and the macro benches run the new
+       extraction.
+     - dbl sign-off; section 3.6 of doc/architecture.rst
+   * - G6
+     - The NAND's threshold does not track the cascodes' turn-off, so for
+       some cycles of the ramp VDD feeds the doubler and auxiliary nodes
+       through a pull-up and its cascode.
+     - minor (estimate)
+     - The hand deck with RAIL ramped at fast left aux_a within 0.07 V of
+       its floating-keeper waveform. A DC sweep of the NAND alone gave
+       0.57 to 0.67 VDD over the device corners. Not run with mismatch or
+       at the crossings.
+     - start-up rows
+   * - G7
+     - A clock stop of about three cycles parks and restarts with RAILD
+       near the NAND's threshold, and at park entry each pull-up meets its
+       switch until hold_b rises.
+     - minor
+     - No bench parks for a few cycles. The park entry stayed within
+       1.084 VDD at slow (disable_park) and 1.065 VDD at fast
+       (disable_unloaded).
+     - disable_park listed in signoff/pending
+   * - G8
+     - The NAND draws crowbar current while RAILD passes its threshold.
+     - minor (estimate)
+     - Not measured. In steady state RAILD stays above 0.96 VDD
+       (steady_stress at tt and fast), where the NAND's PMOS on RAILD is
+       off.
+     - supply_current row (idd)

@@ -860,3 +860,52 @@ steady_loaded and the model bench's loaded run now start at 3 ns at fast
 (spicerun --fast-3n); the other corners keep 7, 5 and 3 ns. tmode latched
 COUNT and PASS by 33.5 us in that run, so tmode_run.sp now ends at 38 us,
 128 cycles after EN, instead of 44 us.
+
+48. Doubler keeper switch above 1.1 VDD in steady state
+-------------------------------------------------------
+
+While the pump runs, parked is low, and the node between each keeper's
+cascode (gate on VDD) and its switch floated. Leakage held it about 0.2 V
+below VDD, and every rise of the doubler node coupled about 0.3 V more onto
+its 1 fF through the cascode and 0.29 fF of wiring beside CKPB. The switch's
+gate sits at VSS, so MKCKPBS reached 1.103 VDD at fast. The benches missed
+it because benches/settings.spice puts 1 fF and 10 GOhm on every node, which
+halve the coupled step and pull the level down, and the start-up deck ends
+before the node settles at fast.
+
+benches/steady_stress.sp runs the preset macro, unloaded, for 80 cycles with
+no cshunt or rshunt and reads the stress over the last 40. On the cells of
+535f8cf it gave 1.1029 VDD gate-source on MKCKPBS at fast (signoff sim,
+post-processed by benches/stress.py because the run was repeated, see
+below). At slow its preset operating point does not converge without rshunt
+(three attempts), so the rows run at fast.
+
+A first fix, a 0.15 um PMOS from each keeper node to RAILD with its gate on
+parked, gave 1.0700 VDD in the same bench at fast, but it drained the
+auxiliary nodes while RAILD ramps. A cascode conducts from its doubler or
+auxiliary node into the keeper node while RAILD is below about VDD less a
+threshold, and the PMOS took that charge into RAILD. The doubler alone with
+its extracted layout, RAIL ramped from 0 to VDD in 4 us at fast and no
+shunt elements (a hand deck), drove aux_a to -0.60 V, where the floating
+keepers left it at -0.007 V. The fix kept is a PMOS from each keeper node to
+VDD, gated by hold_b, a NAND of RAILD and parked_b whose RAILD input has a
+4 um PMOS against two 0.15 um NMOS in series, so hold_b falls only once
+RAILD passes about 0.6 VDD. The same hand deck then left aux_a at -0.005 V
+and within 0.07 V of its floating-keeper waveform. At 0.15 um the pull-up
+let the keeper node rise 0.09 V above VDD at the doubler edges in
+disable_unloaded at fast (1.0673 VDD on the pull-up), so it is 0.5 um.
+
+The repeated run came from benches/spicerun.py, which took any "singular
+matrix" in the log as a stopped run. Without rshunt the operating point
+meets a singular matrix that dynamic gmin stepping then solves, so every
+attempt of steady_stress was taken as stopped. A singular matrix now stops a
+run only in the transient, in a log with no transient progress, or in an
+operating point that stepping did not solve (tests/test_spicerun.py).
+
+49. Steady-state bench ran out of its minutes in CI
+---------------------------------------------------
+
+In the clean-clone CI of 535f8cf the steady_unloaded run at tt had not
+finished after its 30 minutes, beside the start-up and restart runs, so
+unloaded_output gave no value, and idd took 27 of its 30. Both now have 60
+minutes.

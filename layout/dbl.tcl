@@ -20,6 +20,10 @@ set w_aux_cap     8.0   ;# 100 fF, 20x the precharge gate
 set w_aux_refill  0.5   ;# refills the auxiliary node
 set w_keep_cas    0.3   ;# cascode keeps VGD within VDD
 set w_keep_sw     0.15  ;# holds its node at VSS while parked
+set w_keep_up     0.5   ;# keeper node within 0.06 V of VDD at doubler edges
+set w_hold_rail   4.0   ;# pull-ups off until RAIL passes about 0.7 VDD
+set w_hold_park   1.0   ;# pull-ups off while parked
+set w_hold_n      0.15  ;# weak, for a high threshold on RAIL
 set w_out_p      12.0   ;# holds GP within 0.1 V of the doubler node when the stages kick it
 set w_out_cas     3.0   ;# cascode keeps VGD within VDD
 set w_out_sw      3.0   ;# pulls 0.3 pF to VSS in about 2 ns
@@ -123,8 +127,10 @@ set half_devices {
     MAUX%P   nmos $w_aux_refill  aux_%p          aux_%q      RAIL       sub
     MKAUX%PC nmos $w_keep_cas    aux_%p          VDD         keep_aux_%p sub
     MKAUX%PS nmos $w_keep_sw     keep_aux_%p     parked      VSS        sub
+    MKAUX%PP pmos $w_keep_up     keep_aux_%p     hold_b      VDD        well
     MK%KC    nmos $w_keep_cas    %K              VDD         keep_%k    sub
     MK%KS    nmos $w_keep_sw     keep_%k         parked      VSS        sub
+    MK%KP    pmos $w_keep_up     keep_%k         hold_b      VDD        well
     MPRE%P   nmos $w_precharge   %K              aux_%p      RAIL       sub
     MO%PS    nmos $w_out_sw      cas_%p          PD%P        VSS        sub
     MO%PC    nmos $w_out_cas     GP%P            VDD         cas_%p     sub
@@ -138,6 +144,10 @@ set shared_devices {
     MNPKDA   nmos $w_park_n      parked_b        PDA         net_pkd    sub
     MNPKDB   nmos $w_park_n      net_pkd         PDB         VSS        sub
     MNPKI    nmos $w_park_n      parked          parked_b    VSS        sub
+    MPHOLDA  pmos $w_hold_rail   hold_b          RAIL        VDD        well
+    MPHOLDB  pmos $w_hold_park   hold_b          parked_b    VDD        well
+    MNHOLDA  nmos $w_hold_n      hold_b          RAIL        net_hold   sub
+    MNHOLDB  nmos $w_hold_n      net_hold        parked_b    VSS        sub
 }
 
 proc phase_map {phase} {
@@ -471,7 +481,7 @@ foreach vertical $verticals {
 
 # The quiet nets go first, onto the tracks nearest the devices, so their
 # stubs stay short and few stubs of other nets run beside them.
-set quiet_nets {parked parked_b aux_a aux_b net_pkd keep_ckp keep_ckpb keep_aux_a keep_aux_b}
+set quiet_nets {parked parked_b hold_b aux_a aux_b net_pkd keep_ckp keep_ckpb keep_aux_a keep_aux_b}
 
 proc assign_tracks {side} {
     global span quiet_nets
@@ -612,13 +622,13 @@ proc below {y shields} {
     return $result
 }
 
-# VSS lines either side of each parked and parked_b gate stub, up to the
-# shield below its track. Without them the stub runs several um beside the PD
-# stub of the next gate.
+# VSS lines either side of each parked, parked_b and hold_b gate stub, up to
+# the shield below its track. Without them the stub runs several um beside
+# the PD stub of the next gate.
 set guarded {}
 foreach term $terminals {
     lassign $term net side x y
-    if {$side eq "up" && $net in {parked parked_b}} {
+    if {$side eq "up" && $net in {parked parked_b hold_b}} {
         foreach offset {-0.7 0.7} {
             lappend guarded [list [expr {$x + $offset}] [expr {$y - 0.3}] [below $track_y($net,up) $up_shields]]
         }

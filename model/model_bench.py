@@ -66,7 +66,7 @@ def simulate(folder, name, text, minutes=BLOCK_MINUTES):
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name} ran past {minutes} minutes, see {folder}") from None
     output = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or spicerun.STALLED.search(output) or ERROR.search(output):
+    if done.returncode != 0 or spicerun.stalled(output) or ERROR.search(output):
         raise BenchError(f"{name} failed, see {folder / name}.log")
     return output
 

@@ -72,6 +72,7 @@ fitted parameters, the test mode's registers and the layouts.
 | en_before_clk rows (own) | parked; at most 0.15 VDD | parked; 0.086 tt, 0.088 slow, 0.130 fast | extracted stage and dbl | en_before_clk |
 | clock_pause rows (own) | parked; rail at most 0.1 VDD; at most 0.15 VDD | parked; rail 0.000; 0.085 tt, 0.088 slow, 0.085 fast | extracted stage and dbl | clock_pause |
 | clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.379 tt, 1.322 slow, 1.403 fast (56 cycles after the clock returns) | extracted stage and dbl | clock_pause (signoff sim, working tree of 0c7f9c5) |
+| steady stress, no shunt elements (own) | at most 1.10 VDD, fast | gate-source 1.0696, gate-drain 1.0254, gate-well 1.0570 (1.0550, 1.0225, 1.0581 at tt, not a row) | extracted stage and dbl | steady_stress (signoff sim, working tree of 535f8cf with the keeper pull-ups) |
 | disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | disable_park (CI-9) |
 | disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 | extracted stage and dbl | disable_park (CI-9) |
 | unloaded disable rows (own) | parked; at most 1.10 VDD | parked at every corner; gate-source 1.0457 slow, 1.0502 tt, 1.0650 fast; gate-drain 1.0457, 1.0325, 1.0322; gate-well 1.0451, 1.0318, 1.0313 | extracted stage and dbl | disable_unloaded (CI-9) |
@@ -101,6 +102,15 @@ restart peaks at slow and tt come on a doubler keeper at EN. Rows still
 open, with their best figures and reasons, are listed in `signoff/pending`,
 which the sign-off run prints. The crossings are in `doc/crossings.rst`, and
 the layouts in section 3.6 of `doc/architecture.rst`.
+
+The doubler's keeper pull-ups (doc/failures.rst, note 48) came after the
+runs named in the table, except steady_stress's. Hand runs with them
+(signoff sim on the working tree of 535f8cf with the pull-ups) gave the
+table's figures to within 0.001 VDD, 0.1 us and 0.01 cycles for startup at
+fast, disable_park and park_reenable at slow, clock_pause at fast and the
+gate-source and gate-well rows of disable_unloaded at fast, and 58.80 uA
+and 0.405 for idd at tt. disable_unloaded's gate-drain peak at fast rose to
+1.049 VDD from 1.032, on a stage 3 device at the park.
 
 ## 3. Commands
 
@@ -148,7 +158,9 @@ means that everything that failed is listed in `signoff/pending`.
 Every macro bench runs gear integration at reltol 1e-4 with the KLU solver,
 a 10 uV node tolerance, 1 fF of wiring and 10 GOhm of leakage on every node
 (ngspice's cshunt and rshunt) and up to 100 iterations a time point
-(`benches/settings.spice`). The macro benches run through
+(`benches/settings.spice`). steady_stress runs without cshunt and rshunt,
+which the extracted cells' floating nodes do not have (note 48). The macro
+benches run through
 `benches/spicerun.py`, which runs with a 7 ns maximum time step, repeats a
 run that stops with timestep too small at 5 ns and then 3 ns, and prints the
 number of attempts (`doc/failures.rst`, note 18). The restart bench runs its
