@@ -137,7 +137,7 @@ def dbl(p=P):
     c.nand2("PKD", "PDA", "PDB", "parked_b", 0.5, 1.0, note="PDA and PDB are high together only while parked")
     c.inv("PKI", "parked_b", "parked", 0.5, 1.0, note="park detect")
     c.pmos("MPHOLDA", "hold_b", "RAIL", "VDD", 4.0,
-           note="holds the keeper pull-ups off until RAIL passes about 0.7 VDD, where the cascodes are off")
+           note="holds the keeper pull-ups off until RAIL passes about 0.6 VDD")
     c.pmos("MPHOLDB", "hold_b", "parked_b", "VDD", 1.0, note="keeper pull-ups off while parked")
     c.nmos("MNHOLDA", "hold_b", "RAIL", "net_hold", 0.15, note="weak, for a high threshold on RAIL")
     c.nmos("MNHOLDB", "net_hold", "parked_b", "VSS", 0.15, note="weak, for a high threshold on RAIL")

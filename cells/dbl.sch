@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1820 110 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1780 140 0 0 {name=l26 sig_type=std_logic lab=RAIL}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l27 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 1820 140 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {holds the keeper pull-ups off until RAIL passes about 0.7 VDD, where the cascodes are off} 1760 190 0 0 0.18 0.18 {}
+T {holds the keeper pull-ups off until RAIL passes about 0.6 VDD} 1760 190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 140 0 0 {name=MPHOLDB
 l=0.13u
 w=1u

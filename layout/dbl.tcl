@@ -21,7 +21,7 @@ set w_aux_refill  0.5   ;# refills the auxiliary node
 set w_keep_cas    0.3   ;# cascode keeps VGD within VDD
 set w_keep_sw     0.15  ;# holds its node at VSS while parked
 set w_keep_up     0.5   ;# keeper node within 0.06 V of VDD at doubler edges
-set w_hold_rail   4.0   ;# pull-ups off until RAIL passes about 0.7 VDD
+set w_hold_rail   4.0   ;# pull-ups off until RAIL passes about 0.6 VDD
 set w_hold_park   1.0   ;# pull-ups off while parked
 set w_hold_n      0.15  ;# weak, for a high threshold on RAIL
 set w_out_p      12.0   ;# holds GP within 0.1 V of the doubler node when the stages kick it
