@@ -3,12 +3,14 @@
 # spicerun.py            macro deck runs with a repeat on a stalled step
 # ----------------------------------------------------------------------------
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,12 +28,6 @@ MAX_STEPS = ("7n", "5n", "3n")
 # 47), so its runs at fast start at 3 ns; the other corners keep the whole
 # sequence.
 FAST_FIRST_STEP = "3n"
-
-# The paired attempt runs beside the first at the lowest priority, so it
-# takes only cores that no other run is using, with a step that costs about
-# as much as 7 ns.
-PAIRED_STEP = "4n"
-PAIRED_NICENESS = 19
 
 STOPPED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|no simulations run")
 SINGULAR = re.compile(r"(?i)singular matrix")
@@ -65,13 +61,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
 
-def _start(folder, deck, step, name, niceness=0):
+def _start(folder, deck, step, name):
     (folder / name).write_text(TRAN.sub(lambda match: match[1] + step, deck, count=1))
     log = open(folder / f"{Path(name).stem}.log", "w")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    lower = (lambda: os.nice(niceness)) if niceness else None
-    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment,
-                               preexec_fn=lower)
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     return process, log
 
 
@@ -126,41 +120,38 @@ def run(folder, deck, name="run.sp", timeout=None, fast_first=False):
     raise RunError(f"every attempt stopped, see {folder}")
 
 
-def run_paired(folder, deck, name="run.sp"):
-    """As run, but the second attempt starts beside the first in a folder of
-    its own. The first attempt's result is kept whenever it ends cleanly, so
-    the figures do not depend on which run finishes first."""
-    if not TRAN.search(deck):
-        raise RunError("the deck has no tran card of the form tran STEP STOP START MAXSTEP")
-    second = folder / "attempt2"
-    shutil.rmtree(second, ignore_errors=True)
-    second.mkdir()
-    shutil.copy(folder / ".spiceinit", second / ".spiceinit")
-    first_run = _start(folder, deck, MAX_STEPS[0], name)
-    second_run = _start(second, deck, PAIRED_STEP, name, PAIRED_NICENESS)
-    clean, text = _finish(folder, *first_run, name)
-    if clean:
-        second_run[0].kill()
-        _finish(second, *second_run, name)
-        shutil.rmtree(second, ignore_errors=True)
-        return text, 1
-    print(f"attempt 1 with maximum step {MAX_STEPS[0]} stopped, see {folder / 'run.attempt1.log'}", file=sys.stderr)
-    (folder / f"{Path(name).stem}.attempt1.log").write_text(text)
-    clean, text = _finish(second, *second_run, name)
-    if clean:
-        for item in second.iterdir():
-            if item.name != ".spiceinit":
-                shutil.move(str(item), str(folder / item.name))
-        shutil.rmtree(second, ignore_errors=True)
-        return text, 2
-    print(f"attempt 2 with maximum step {PAIRED_STEP} stopped, see {second / Path(name).with_suffix('.log').name}", file=sys.stderr)
-    (folder / f"{Path(name).stem}.attempt2.log").write_text(text)
-    process, log = _start(folder, deck, MAX_STEPS[2], name)
-    clean, text = _finish(folder, process, log, name)
-    if clean:
-        return text, 3
-    (folder / f"{Path(name).stem}.attempt3.log").write_text(text)
-    raise RunError(f"every attempt stopped, see {folder}")
+# ---- runs shared between benches -------------------------------------------
+# steady_loaded, idd and the model bench all need the preset macro at 5 uA at
+# their corner. The first bench to reach a deck runs it under a lock in the
+# sign-off run's own folder, and the others read its log once it ends. The
+# key holds the deck with its header and cells read in, so a bench that
+# simulates anything else runs on its own.
+
+def shared_key(deck, step_sequence):
+    text = deck
+    for match in re.finditer(r"(?mi)^\.include\s+(\S+)\s*$", deck):
+        text += Path(match[1]).read_text(errors="replace")
+    text += " ".join(step_sequence)
+    return hashlib.sha256(text.encode()).hexdigest()[:20]
+
+
+def run_shared(folder, deck, fast_first=False):
+    """As run, once for every bench of one sign-off run that asks for the
+    same deck at the same corner; the log is copied into folder as well."""
+    store = Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / ".shared" / shared_key(deck, steps(fast_first))
+    store.mkdir(parents=True, exist_ok=True)
+    result = store / "result.json"
+    with open(store / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not result.exists():
+            spiceinit(store)
+            text, attempts = run(store, deck, fast_first=fast_first)
+            result.write_text(json.dumps({"attempts": attempts, "bench": os.environ.get("SIGNOFF_DIR", "")}))
+        recorded = json.loads(result.read_text())
+    text = (store / "run.log").read_text(errors="replace")
+    (folder / "run.log").write_text(text)
+    print(f"shared run {store.name}, first made for {recorded['bench']}", file=sys.stderr)
+    return text, recorded["attempts"]
 
 
 def compose(path):
@@ -174,55 +165,42 @@ def compose(path):
 
 def main(argv):
     """Command bench of the sign-off: deck, then an optional post command and its arguments."""
-    # --paired starts the second attempt beside the first, for the longest
-    # benches, whose repeat would otherwise run past their minutes.
-    paired = bool(argv) and argv[0] == "--paired"
-    argv = argv[1:] if paired else argv
     # --fast-3n starts the run at FAST_FIRST_STEP at the fast corner.
     fast_first = bool(argv) and argv[0] == "--fast-3n"
     argv = argv[1:] if fast_first else argv
-    if paired and fast_first:
-        raise RunError("--paired and --fast-3n do not go together")
-    # --beside runs a second deck at the same time in a folder of its own,
-    # named after it, with the plain repeat; the post command reads its
-    # files there. --beside-typical does so at the typical corner only.
-    beside = None
-    if len(argv) > 1 and argv[0] in ("--beside", "--beside-typical"):
-        if argv[0] == "--beside" or os.environ["SIGNOFF_CORNER"] == "tt":
-            beside = ROOT / argv[1]
+    # --shared takes the run from another bench of the same sign-off run
+    # that asked for the same deck, or makes it for both.
+    shared = bool(argv) and argv[0] == "--shared"
+    argv = argv[1:] if shared else argv
+    # --also runs a second deck after the first, in a folder of its own
+    # named after it; the post command reads its files there. Every bench
+    # runs one ngspice at a time, because a run beside the sign-off's own
+    # ones took 1.6 times the processor time (doc/failures.rst, note 50).
+    also = None
+    if len(argv) > 1 and argv[0] == "--also":
+        also = ROOT / argv[1]
         argv = argv[2:]
     if not argv:
         raise RunError("name the deck")
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = compose(ROOT / argv[0])
     spiceinit(folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        if paired:
-            first = pool.submit(run_paired, folder, deck)
-        else:
-            first = pool.submit(run, folder, deck, fast_first=fast_first)
-        second = None
-        if beside:
-            beside_folder = folder / beside.stem
-            shutil.rmtree(beside_folder, ignore_errors=True)
-            beside_folder.mkdir()
-            spiceinit(beside_folder)
-            second = pool.submit(run, beside_folder, compose(beside))
-        # Both runs end before either result is read, so a failed one never
-        # leaves the other running.
-        results = [first.exception(), second.exception() if second else None]
-    for error in results:
-        if error:
-            raise error
-    text, attempts = first.result()
+    if shared:
+        text, attempts = run_shared(folder, deck, fast_first)
+    else:
+        text, attempts = run(folder, deck, fast_first=fast_first)
     for name, value in FIGURE.findall(text):
         print(f"{name} = {value}")
     print(f"attempts = {attempts}")
-    if second:
-        text, attempts = second.result()
+    if also:
+        also_folder = folder / also.stem
+        shutil.rmtree(also_folder, ignore_errors=True)
+        also_folder.mkdir()
+        spiceinit(also_folder)
+        text, attempts = run(also_folder, compose(also))
         for name, value in FIGURE.findall(text):
             print(f"{name} = {value}")
-        print(f"{beside.stem}_attempts = {attempts}")
+        print(f"{also.stem}_attempts = {attempts}")
     if len(argv) > 1:
         post = subprocess.run([sys.executable, str(ROOT / argv[1]), *argv[2:]], cwd=ROOT)
         if post.returncode != 0:

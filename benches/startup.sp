@@ -2,8 +2,10 @@ kanboost start-up from rest into 50 pF and 5 uA
 * ----------------------------------------------------------------------------
 * startup.sp             enable to steady state, trip and oxide stress
 * ----------------------------------------------------------------------------
+* tmode runs beside the macro and latches COUNT and PASS at the trip.
 
 .include startup.spice
+.include tmode_cosim.spice
 
 .control
 set num_threads=1

@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------------------
-* startup.spice          macro and sources of the start-up runs
+* startup.spice          macro and sources of the start-up run
 * ----------------------------------------------------------------------------
-* startup.sp and tmode_run.sp include this file, so both run the same macro
-* from rest into 50 pF and 5 uA.
 
 .include ../netlist/kanboost.spice
 .include ../netlist/det.spice

@@ -18,7 +18,7 @@ STAGES = [f"xmacro.xst{number}" for number in range(1, 5)]
 START = 2e-6
 
 
-# tmode's outputs, as 1 V bits from the co-simulation at typical
+# tmode's outputs, as 1 V bits from the co-simulation
 COUNT_BITS = [f"v(c{bit})" for bit in range(8)]
 
 
@@ -39,29 +39,33 @@ def test_mode(path):
     return sum(bit << number for number, bit in enumerate(bits[:8])), bits[8]
 
 
+def option(raws, name, count):
+    """The values that follow an option, or None, and the other arguments."""
+    if name not in raws:
+        return None, raws
+    at = raws.index(name)
+    if at + count >= len(raws):
+        raise stress.StressError(f"{name} needs {count} value{'s' if count > 1 else ''}")
+    values = raws[at + 1:at + 1 + count]
+    return (values[0] if count == 1 else values), raws[:at] + raws[at + 1 + count:]
+
+
 def main(raws):
     # The gate swing needs the gate clocks at full swing at the end of the
     # run, which a run that restarts from park near its end does not give.
     stress_only = "--stress-only" in raws
     raws = [raw for raw in raws if raw != "--stress-only"]
-    # --test-mode-typical names the raw file of the run that carries tmode,
-    # which runs at the typical corner only, where it must hold the outputs.
-    test_raw = None
-    if "--test-mode-typical" in raws:
-        at = raws.index("--test-mode-typical")
-        if at + 1 >= len(raws):
-            raise stress.StressError("--test-mode-typical needs a raw file")
-        test_raw = raws[at + 1] if os.environ["SIGNOFF_CORNER"] == "tt" else None
-        raws = raws[:at] + raws[at + 2:]
+    # --test-mode names the raw file of the run that carries tmode, which
+    # must hold its outputs.
+    test_raw, raws = option(raws, "--test-mode", 1)
     # --from sets the time from which stress counts, for a run that starts
     # from the preset steady state and must settle first.
-    start = START
-    if "--from" in raws:
-        at = raws.index("--from")
-        if at + 1 >= len(raws):
-            raise stress.StressError("--from needs a time in seconds")
-        start = float(raws[at + 1])
-        raws = raws[:at] + raws[at + 2:]
+    start, raws = option(raws, "--from", 1)
+    start = START if start is None else float(start)
+    # --until prints a second set of figures, named with a prefix, over the
+    # part of the run up to a time, for a run whose first part is judged on
+    # its own as well.
+    until, raws = option(raws, "--until", 2)
     if not raws:
         raise stress.StressError("name the raw files of the run")
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -76,6 +80,8 @@ def main(raws):
     if not stress_only:
         arguments += ["--gate-line", "xmacro.gpa", "ga", "--gate-line", "xmacro.gpb", "gb"]
     status = stress.main(arguments)
+    if until and status == 0:
+        status = stress.main(arguments + ["--stop", str(float(until[0])), "--prefix", until[1]])
     if test_raw:
         latched = test_mode(folder / test_raw)
         if not latched:

@@ -1,7 +1,9 @@
 kanboost steady state into 50 pF and 5 uA
 * ----------------------------------------------------------------------------
-* steady_loaded.sp       loaded output over the last 20 cycles, once settled
+* steady_loaded.sp       loaded output and supply current, once settled
 * ----------------------------------------------------------------------------
+* steady_loaded, idd and the model bench share one run of this deck at each
+* corner (spicerun.py --shared).
 
 .include steady.spice
 .lib cornerMOSlv.lib mos_tt
@@ -63,12 +65,26 @@ while settled = 0
   end
 end
 
+* ---- levels and supply current over the last 20 cycles ---------------------
 if settled = 1
+  let vsup = v(vdd)[length(time) - 1]
+  let i_supply = 0
+  meas tran i_supply avg i(vdd) from=$&t_last to=$&tnow
   let cycles_run = reached / 250n
   echo "drift_mv = $&drift_mv"
   echo "cycles_run = $&cycles_run"
   let vout_min_v = v_least
   echo "vout_min_v = $&vout_min_v"
+  let vout_mean_v = v_last
+  echo "vout_mean_v = $&vout_mean_v"
+  if i_supply < 0
+    let idd_ua = -i_supply * 1e6
+    let efficiency = v_last * 5e-6 / (vsup * -i_supply)
+    echo "idd_ua = $&idd_ua"
+    echo "efficiency = $&efficiency"
+  else
+    echo "idd_ua void: the supply current measure failed"
+  end
 else
   echo "vout_min_v void: VOUT did not settle within 5 mV by cycle 160"
 end

@@ -221,6 +221,7 @@ def main(argv=None):
     parser.add_argument("--raw", action="append", default=[])
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--start", type=float, default=0.0, help="time from which stress counts")
+    parser.add_argument("--stop", type=float, help="time up to which stress counts (default: the end)")
     parser.add_argument("--scope", action="append", default=[], help="instance paths judged (default: all)")
     parser.add_argument("--stage", action="append", default=[], help="stage instance path for S and IN - GA")
     parser.add_argument("--gate-line", nargs=2, action="append", default=[], metavar=("GP", "GA"),
@@ -241,7 +242,8 @@ def main(argv=None):
     judged = [device for device in found if not scopes or any(device.path.lower().startswith(scope + ".") for scope in scopes)]
     if not judged:
         raise StressError("no device lies in the scopes given")
-    plots = [window(plot, args.start, plot["time"][-1]) for path in args.raw for plot in rawfile.read(path)]
+    plots = [window(plot, args.start, plot["time"][-1] if args.stop is None else args.stop)
+             for path in args.raw for plot in rawfile.read(path)]
 
     table = {device.path: peaks(device, plots) for device in judged}
     for device in judged:

@@ -1,9 +1,13 @@
 * ----------------------------------------------------------------------------
-* tmode_cosim.spice      test-mode logic beside the macro, typical only
+* tmode_cosim.spice      test-mode logic in Icarus beside the macro
 * ----------------------------------------------------------------------------
 * tmode runs in Icarus beside the macro, armed by TM high at EN. The input
 * bridges switch at VDD/2 with no unknown band, because an unknown CLK or EN
 * edge reaches the synchronisers as an extra clock or a lost arming.
+* ngspice cuts the truncation error tolerance to 1 wherever XSPICE devices
+* are present, which nearly tripled the time points of the whole macro, so
+* xtrtol keeps the tolerance of benches/settings.spice.
+.option xtrtol=20
 Vtm    tm_src  0 {vdd}
 Rtm    tm_src  tm 1k
 Vrst   rst_src 0 pwl(0 0 4u 0 4.002u {vdd})

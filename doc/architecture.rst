@@ -43,7 +43,8 @@ det           divider from VOUT (tap at VOUT/6) and comparator against VREF,
 
 The macro's ports are listed below. TM, RST_N, COUNT and PASS belong to the
 test-mode logic (rtl/tmode.sv, section 3.7), which is synthesised on its own
-and runs in Icarus beside the analog netlist in a start-up run at tt.
+and runs in Icarus beside the analog netlist in the start-up run at every
+corner.
 
 ==========  ====  =========================================================
 port        dir   description
@@ -334,22 +335,23 @@ startup              the whole macro from rest, EN rising after 12 cycles,
                      stress peaks from the end of the supply ramp, S and
                      the least IN - GA per stage, the largest forward bias
                      of a p+ junction into its well, the bypass state at
-                     the end; at tt a second run of the same macro beside
-                     it carries tmode in Icarus from rest to 128 cycles
-                     after EN (COUNT and PASS)
-restart              two runs side by side, both unloaded (50 pF and the
-                     divider): the whole macro from rest, EN rising after
-                     12 cycles, 272 cycles to steady state; and the preset
-                     macro with EN falling after 8 cycles and rising again
-                     14 cycles later, before the park, with the pump clock
-                     rail still at 0.69 to 0.78 of VDD, and 82 cycles on;
-                     stress peaks over both runs
+                     the end; tmode runs in Icarus beside the macro and
+                     latches COUNT and PASS
+restart              two runs, one after the other, both unloaded (50 pF
+                     and the divider): the whole macro from rest, EN rising
+                     after 12 cycles, 272 cycles to steady state; and the
+                     preset macro with EN falling after 8 cycles and rising
+                     again 14 cycles later, before the park, with the pump
+                     clock rail still at 0.69 to 0.78 of VDD, and 82 cycles
+                     on; stress peaks over both runs
 steady_unloaded      the whole macro, divider only, every pump node, VOUT
                      and the soft start preset, 120 cycles, read over the
                      last 20
 steady_loaded        as above into 50 pF and 5 uA, from 80 to 160 cycles,
-                     ending once two 20-cycle means agree within 5 mV
-idd                  as above, mean supply current and efficiency
+                     ending once two 20-cycle means agree within 5 mV;
+                     least and mean output, mean supply current and
+                     efficiency over the last 20 cycles
+idd                  the run of steady_loaded at tt, which it shares
 steady_stress        the preset macro with 50 pF and the divider at
                      fast, 80 cycles with no cshunt or rshunt on any node,
                      stress over the last 40
@@ -357,16 +359,16 @@ en_before_clk        the whole macro with EN 40 cycles before CLK starts
 clock_pause          the preset macro with CLK stopped for 10 us and 56
                      cycles after it returns; park, restart amplitude and
                      stress
-disable_park         the preset macro into 5 uA with EN falling after 8
-                     cycles and the clock running, 56 cycles through ZERO
-                     to park; park, rails at the end and stress
-disable_unloaded     as disable_park with 50 pF and the divider only, 72
-                     cycles; park, RAIL and VOUT just before it, and
-                     stress
-park_reenable        as disable_park, with EN rising again at 14 us, 12 to
-                     13 cycles into park with the output still charged,
-                     and 56 cycles on; park before EN, run after it and
-                     stress
+park_reenable        the preset macro into 5 uA with EN falling after 8
+                     cycles and the clock running, through ZERO to park,
+                     and EN rising again at 14 us, 12 to 13 cycles into
+                     park with the output still charged, and 56 cycles
+                     on; park and the rails before EN rises, run after it,
+                     stress up to 14 us (the disable rows) and over the
+                     whole run
+disable_unloaded     the preset macro with 50 pF and the divider only and
+                     EN falling after 8 cycles, 72 cycles; park, RAIL and
+                     VOUT just before it, and stress
 trip                 det alone, VOUT ramped through 3.6 V at 0.5 V/us and at
                      0.01 V/us through 1 kOhm, 40 mismatch samples at every
                      corner
@@ -385,8 +387,8 @@ model                per corner: four extracted stages with bench clocks
                      at 2.5 and 10 uA (VOC, ROUT), the soft-start cell's
                      RAIL once a cycle (NSS, GAIN, NDELAY), the detector
                      (VTRIP, RDIV), the model in Icarus at 5 uA against
-                     the whole macro preset at 5 uA; loaded error and
-                     fitted parameters
+                     the mean output of steady_loaded's run, which it
+                     shares; loaded error and fitted parameters
 logic                tmode and the model in Icarus, 20 sequences checked
                      against the bench's own count, and the reset test
 flow                 tmode through the kit's stock OpenROAD flow, the

@@ -714,13 +714,14 @@ describe in full.
      - tmode runs beside the macro at typical only, so the whole circuit
        with its logic is not shown at slow and fast.
      - major
-     - Not fixed. The co-simulation is not cheap: the start-up run at tt
-       took 773,497 time points and 3,937 s with it against 284,162 and
-       2,623 s without (signoff sim, 5ab1db6, against CI-6), because each
-       bridge crossing restarts the time step. CI already runs past its
-       30-minute aim.
-     - startup_count and startup_pass at tt; tmode_corners listed in
-       signoff/pending
+     - Fixed later. The co-simulation had taken 773,497 time points at tt
+       against 284,162 without (signoff sim, 5ab1db6, against CI-6),
+       because ngspice cuts the truncation error tolerance to 1 once
+       XSPICE devices are present. With xtrtol 20 an 8 us run made 7088
+       time points against 7081 without the logic (hand runs), and tmode
+       now runs in the start-up run at every corner
+       (doc/failures.rst, note 50).
+     - startup_count and startup_pass at every corner
    * - L6
      - The plan lists no logic fault and no circuit fault that moves a
        model figure.
@@ -799,7 +800,8 @@ of the project. Its numbers are estimates unless a run is named.
        At fast the 24-times sink (about 129 uA) passed and the 32-times
        sink (about 172 uA) locked, both run at fast. A switched-capacitor
        sink would need about 15 pF for 49 uA and was not tried.
-     - disable_unloaded and disable_park rows at every corner
+     - disable_unloaded rows and the disable rows (read from
+       park_reenable) at every corner
    * - D4
      - With UP low the pass and the sink act in push-pull, and the
        stability bench covers UP high only.
@@ -863,12 +865,9 @@ runs named in the answers are the project's.
      - The test-mode logic runs on transistors at tt only, in a run
        beside the recorded one, which stops 128 cycles after EN.
      - major
-     - The co-simulation nearly triples the time points of a whole-macro
-       run. RST_N is released 8 cycles before EN. COUNT is compared with
-       the trip cycles of the start-up run. A trip after 128 cycles
-       leaves PASS low, which fails startup_pass.
-     - startup_count and startup_pass at tt, 107 and 1 with the trip at
-       107.17 cycles (CI-9); tmode_corners listed in signoff/pending
+     - Fixed later with L5: tmode runs in the start-up run itself at
+       every corner, to its end. RST_N is released 8 cycles before EN.
+     - startup_count and startup_pass at every corner
    * - E4
      - The cure of note 43 needs UP to rise before the amplifier's tail
        turns on at a start after a park.

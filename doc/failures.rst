@@ -909,3 +909,44 @@ In the clean-clone CI of 535f8cf the steady_unloaded run at tt had not
 finished after its 30 minutes, beside the start-up and restart runs, so
 unloaded_output gave no value, and idd took 27 of its 30. Both now have 60
 minutes.
+
+50. CI ran past its hard limit with the keeper pull-ups
+-------------------------------------------------------
+
+The landing CI of b77f142 was stopped at 120 minutes in the sign-off of
+signoff/kanboost.toml, and CI-12, the clean-clone run of 97191b6 with the
+same cells, had taken 156.9 minutes (67,691 processor seconds). Its start-up
+run at fast took 5488 s of analysis time for the same 287,817 time points
+that a hand run beside seven other runs made in 3546 s.
+
+The sign-off gives each bench one of the machine's eight cores, but the
+benches started more ngspice runs than that: the restart bench ran its
+re-enable deck beside its enable, the start-up bench ran the test-mode run
+beside its own at tt, the model bench ran the loaded macro beside its block
+runs, and the start-up and restart benches started each second attempt
+beside the first at the lowest priority. At the start of CI-12 about 20
+ngspice processes ran on eight cores. Copies of one 6.5 us start-up deck
+(hand runs, four other runs on the machine) took 38.9 s of analysis time
+alone, 42.6 s each with four at once and 63.0 s each with eight at once.
+With more runs than cores, each run took about 1.6 times the processor time
+for the same work.
+
+The test-mode run also cost far more than its length. ngspice cuts the
+truncation error tolerance to 1 wherever XSPICE devices are present, so the
+one adc_bridge raised the time points of an 8 us start-up run from 7081 to
+18,343 (hand runs at tt, the same with only the clock bridged, only the
+other inputs bridged, or a 0.3 to 0.7 VDD input band). With xtrtol at the
+tolerance of the other runs (20) the same run made 7088 time points.
+
+The benches now start one ngspice at a time, and the longest benches come
+first. The restart bench runs its re-enable deck after its enable deck, a
+stopped run is repeated after it ends, and the model bench runs its block
+fits after the macro. tmode runs in the start-up run itself at every corner
+with xtrtol 20, in place of a run of its own at tt (the co-simulation ran
+at slow and fast in 9 us hand runs, COUNT rising every cycle from EN).
+steady_loaded, idd and the model bench ran the same preset macro at 5 uA,
+so the first of them to reach it at a corner makes the run and the others
+read its log (spicerun.py --shared, keyed by the deck with its header and
+cells read in). The disable rows at 5 uA are read from the first 14 us of
+park_reenable, whose first 14 us were disable_park's run, so disable_park
+is gone.

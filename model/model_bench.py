@@ -11,7 +11,6 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,18 +70,18 @@ def simulate(folder, name, text, minutes=BLOCK_MINUTES):
     return output
 
 
-def macro(folder, header, netlist):
-    """The whole macro preset at 5 uA, repeated with a smaller step if it stalls."""
+def macro(folder):
+    """The whole macro preset at 5 uA, the run that steady_loaded and idd
+    share at this corner, repeated with a smaller step if it stalls."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    spicerun.spiceinit(folder)
     try:
-        text, attempts = spicerun.run(folder, deck(ROOT / "model" / "macro_loaded.sp", header, netlist),
-                                      name="macro_loaded.sp", fast_first=True)
+        text, attempts = spicerun.run_shared(folder, spicerun.compose(ROOT / "benches" / "steady_loaded.sp"),
+                                             fast_first=True)
     except spicerun.RunError as error:
-        raise BenchError(f"macro_loaded: {error}") from None
-    if ERROR.search(text):
-        raise BenchError(f"macro_loaded failed, see {folder / 'macro_loaded.log'}")
+        raise BenchError(f"steady_loaded: {error}") from None
+    if ERROR.search(text) or "vout_mean_v" not in text:
+        raise BenchError(f"the loaded macro run failed, see {folder / 'run.log'}")
     return text, attempts
 
 
@@ -213,14 +212,13 @@ def bench():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # The macro takes far the longest, so it runs beside the block runs.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(macro, folder / "macro", header, netlist)
-        open_circuit, resistance, levels = chain(folder, header, netlist)
-        branch = pump_capacitance(folder / "pump_cap", header, netlist)
-        tau, gain, delay = softstart(folder / "softstart", header, netlist, vdd)
-        trip, divider = detector(folder / "trip", header, netlist)
-        macro_text, attempts = transistors.result()
+    # The macro run is steady_loaded's, which has most often ended by the
+    # time this bench starts, so the block runs follow it.
+    macro_text, attempts = macro(folder / "macro")
+    open_circuit, resistance, levels = chain(folder, header, netlist)
+    branch = pump_capacitance(folder / "pump_cap", header, netlist)
+    tau, gain, delay = softstart(folder / "softstart", header, netlist, vdd)
+    trip, divider = detector(folder / "trip", header, netlist)
 
     parameters = {"VDD": vdd, "VOC": open_circuit, "ROUT": resistance, "CPUMP": STAGES * branch,
                   "NSS": tau, "GAIN": gain, "NDELAY": delay, "VTRIP": trip, "RDIV": divider}

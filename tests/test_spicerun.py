@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import spicerun  # noqa: E402
 
@@ -46,3 +48,66 @@ def test_singular_matrix_with_no_transient_progress_stops():
 
 def test_timestep_too_small_stops():
     assert spicerun.stalled(TRANSIENT + "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n")
+
+
+# ---- runs shared between benches -------------------------------------------
+
+def fake_run(calls, fail=False):
+    def run(folder, deck, name="run.sp", timeout=None, fast_first=False):
+        calls.append(folder)
+        if fail:
+            raise spicerun.RunError("every attempt stopped")
+        (folder / "run.log").write_text("vout_mean_v = 5.7\n")
+        return "vout_mean_v = 5.7\n", 2
+    return run
+
+
+def bench_folder(tmp_path, monkeypatch, bench):
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return folder
+
+
+def test_shared_run_is_made_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spicerun, "run", fake_run(calls))
+    monkeypatch.setattr(spicerun, "spiceinit", lambda folder: None)
+    deck = "title\ntran 1n 40u 0 10n\n.end\n"
+    first = spicerun.run_shared(bench_folder(tmp_path, monkeypatch, "steady_loaded"), deck)
+    folder = bench_folder(tmp_path, monkeypatch, "idd")
+    second = spicerun.run_shared(folder, deck)
+    assert len(calls) == 1
+    assert first == second == ("vout_mean_v = 5.7\n", 2)
+    assert (folder / "run.log").read_text() == "vout_mean_v = 5.7\n"
+
+
+def test_other_deck_is_run_on_its_own(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spicerun, "run", fake_run(calls))
+    monkeypatch.setattr(spicerun, "spiceinit", lambda folder: None)
+    spicerun.run_shared(bench_folder(tmp_path, monkeypatch, "steady_loaded"), "title\nBload vout 0 i=5u\n.end\n")
+    spicerun.run_shared(bench_folder(tmp_path, monkeypatch, "idd"), "title\nBload vout 0 i=10u\n.end\n")
+    assert len(calls) == 2
+
+
+def test_shared_key_reads_the_included_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    deck = f"title\n.include {cells}\n.end\n"
+    cells.write_text(".subckt stage a b\n.ends\n")
+    before = spicerun.shared_key(deck, ("7n",))
+    cells.write_text(".subckt stage a b c\n.ends\n")
+    assert spicerun.shared_key(deck, ("7n",)) != before
+    assert spicerun.shared_key(deck, ("3n",)) != spicerun.shared_key(deck, ("7n",))
+
+
+def test_failed_shared_run_is_made_again(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spicerun, "run", fake_run(calls, fail=True))
+    monkeypatch.setattr(spicerun, "spiceinit", lambda folder: None)
+    deck = "title\n.end\n"
+    for bench in ("steady_loaded", "idd"):
+        with pytest.raises(spicerun.RunError):
+            spicerun.run_shared(bench_folder(tmp_path, monkeypatch, bench), deck)
+    assert len(calls) == 2

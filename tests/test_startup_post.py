@@ -65,4 +65,15 @@ def test_level_between_rails_fails(tmp_path):
 
 def test_test_mode_flag_without_a_raw_file_fails():
     with pytest.raises(stress.StressError):
-        startup_post.main(["startup.raw", "--test-mode-typical"])
+        startup_post.main(["startup.raw", "--test-mode"])
+
+
+def test_until_needs_a_time_and_a_prefix():
+    with pytest.raises(stress.StressError):
+        startup_post.main(["reenable.raw", "--until", "14e-6"])
+
+
+def test_option_takes_its_values_out():
+    values, rest = startup_post.option(["--stress-only", "--until", "14e-6", "disable_", "reenable.raw"], "--until", 2)
+    assert values == ["14e-6", "disable_"]
+    assert rest == ["--stress-only", "reenable.raw"]

@@ -106,6 +106,15 @@ def test_peak_time_is_printed(tmp_path, capsys):
     assert "worst vgs at xtop.xa.xm1, 0.600 us" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("stop, expected", [(0.5e-6, 1.0), (0.8e-6, 1.4)])
+def test_stop_leaves_out_what_follows(tmp_path, capsys, stop, expected):
+    gate = np.exp(-((TIME - 0.2e-6) / 20e-9) ** 2) + 1.4 * np.exp(-((TIME - 0.7e-6) / 20e-9) ** 2)
+    run(tmp_path, waves(xtop__xa__g=gate), "--stop", str(stop), "--prefix", "disable_")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["disable_vgs_peak_ratio"]) == pytest.approx(expected / 1.2, rel=1e-3)
+    assert "vgs_peak_ratio" not in figures
+
+
 @pytest.mark.parametrize("first, second", [(1.1, 1.25), (1.25, 1.1)])
 def test_worst_in_both_orders(tmp_path, capsys, first, second):
     run(tmp_path, waves(xtop__xa__g=np.linspace(0, first, TIME.size), xtop__xb__g=np.linspace(0, second, TIME.size)))

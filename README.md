@@ -56,8 +56,8 @@ fitted parameters, the test mode's registers and the layouts.
 |---|---|---|---|---|
 | unloaded_output | at least 0.90 of 5 VDD, tt | 0.9861 | extracted stage and dbl | steady_unloaded, tt |
 | loaded_output | at least 3.8 V | 5.037 V slow, 5.711 V tt, 6.304 V fast | extracted stage and dbl | steady_loaded (140, 100 and 100 cycles) |
-| supply_current | at most 160 uA, tt | 58.6 uA | extracted stage and dbl | idd, tt |
-| efficiency (stretch) | at least 0.30, tt | 0.406 | extracted stage and dbl | idd, tt |
+| supply_current | at most 160 uA, tt | 58.85 uA | extracted stage and dbl | idd, tt (steady_loaded's run, hand run on the cells of b77f142) |
+| efficiency (stretch) | at least 0.30, tt | 0.405 | extracted stage and dbl | idd, tt (steady_loaded's run, hand run on the cells of b77f142) |
 | rise_time | at most 40 us | 29.9 us slow, 30.3 us tt, 34.3 us fast | extracted stage and dbl | startup |
 | function_typical | trip within 240 cycles, tt | 107.2 cycles | extracted stage and dbl | startup, tt |
 | function | trip within 240 cycles | 142.8 cycles slow, 107.2 tt, 84.7 fast | extracted stage and dbl | startup |
@@ -73,8 +73,8 @@ fitted parameters, the test mode's registers and the layouts.
 | clock_pause rows (own) | parked; rail at most 0.1 VDD; at most 0.15 VDD | parked; rail 0.000; 0.085 tt, 0.088 slow, 0.085 fast | extracted stage and dbl | clock_pause |
 | clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.379 tt, 1.322 slow, 1.403 fast (56 cycles after the clock returns) | extracted stage and dbl | clock_pause (signoff sim, working tree of 0c7f9c5) |
 | steady stress, no shunt elements (own) | at most 1.10 VDD, fast | gate-source 1.0696, gate-drain 1.0254, gate-well 1.0570 (1.0550, 1.0225, 1.0581 at tt, not a row) | extracted stage and dbl | steady_stress (signoff sim, working tree of 535f8cf with the keeper pull-ups) |
-| disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | disable_park (CI-9) |
-| disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 | extracted stage and dbl | disable_park (CI-9) |
+| disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | park_reenable up to 14 us (disable_park in CI-9) |
+| disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 | extracted stage and dbl | disable_park (CI-9); park_reenable up to 14 us at slow gave 1.0840 and 1.0836 (signoff sim on the cells of b77f142) |
 | unloaded disable rows (own) | parked; at most 1.10 VDD | parked at every corner; gate-source 1.0457 slow, 1.0502 tt, 1.0650 fast; gate-drain 1.0457, 1.0325, 1.0322; gate-well 1.0451, 1.0318, 1.0313 | extracted stage and dbl | disable_unloaded (CI-9) |
 | reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable (CI-9) |
 | reenable stress (own) | at most 1.10 VDD | gate-source and gate-drain 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 (each at EN falling); from EN rising on, 1.064, 1.052 and 1.037 | extracted stage and dbl | park_reenable (CI-9) |
@@ -93,7 +93,7 @@ fitted parameters, the test mode's registers and the layouts.
 | setup_slack | at least 0 ns | 24.21 ns (slow, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
 | hold_slack | at least 0 ns | 0.104 ns (fast, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
 | route_violations | 0 | 0 | routed tmode | flow (flow/run_flow.py, e4f21fc) |
-| startup_count, startup_pass (own) | 1 to 240 cycles; 1, tt | 107 (trip at 107.17 cycles); 1 | extracted stage and dbl, tmode in Icarus | startup, its tmode run at tt (CI-9) |
+| startup_count, startup_pass (own) | 1 to 240 cycles; 1 | 107 at tt (trip at 107.17 cycles); 1 | extracted stage and dbl, tmode in Icarus | startup at tt, tmode in the start-up run (signoff sim on the cells of b77f142) |
 
 The stress peaks of the start-up come on stage 2 at the bypass hand-over at
 slow and tt and on the doubler's MOBP at fast, where each pump clock edge
@@ -163,9 +163,13 @@ which the extracted cells' floating nodes do not have (note 48). The macro
 benches run through
 `benches/spicerun.py`, which runs with a 7 ns maximum time step, repeats a
 run that stops with timestep too small at 5 ns and then 3 ns, and prints the
-number of attempts (`doc/failures.rst`, note 18). The restart bench runs its
-unloaded enable from rest beside its disable and early re-enable from the
-preset steady state, and starts the enable run's second attempt, at 4 ns and
-the lowest priority, beside the first (notes 41 and 42). The 5 uA load is
-a current sink with the compliance of a real one, so it fades out below
-about 0.2 V instead of pulling the resting output negative.
+number of attempts (`doc/failures.rst`, note 18). Each bench runs one ngspice
+at a time, because runs beyond the sign-off's count of cores took about 1.6
+times the processor time each (note 50). The restart bench runs its
+unloaded enable from rest and then its disable and early re-enable from the
+preset steady state. steady_loaded, the model bench and idd share one run
+of the preset macro at 5 uA at each corner. The start-up run carries tmode
+in Icarus with ngspice's xtrtol at 20, because ngspice otherwise cuts the
+truncation error tolerance to 1 once XSPICE devices are present. The 5 uA
+load is a current sink with the compliance of a real one, so it fades out
+below about 0.2 V instead of pulling the resting output negative.
