@@ -340,10 +340,10 @@ startup              the whole macro from rest, EN rising after 12 cycles,
 restart              two runs, one after the other, both unloaded (50 pF
                      and the divider): the whole macro from rest, EN rising
                      after 12 cycles, 272 cycles to steady state; and the
-                     preset macro with EN falling after 8 cycles and rising
-                     again 14 cycles later, before the park, with the pump
-                     clock rail still at 0.69 to 0.78 of VDD, and 82 cycles
-                     on; stress peaks over both runs
+                     preset macro with EN falling after 8 cycles and high
+                     again 3.5 us (14 cycles) after it fell, before the
+                     park, with the pump clock rail still at 0.69 to 0.78
+                     of VDD, and 82 cycles on; stress peaks over both runs
 steady_unloaded      the whole macro, divider only, every pump node, VOUT
                      and the soft start preset, 120 cycles, read over the
                      last 20

@@ -8,11 +8,12 @@ kanboost charge pump macro
 1. Description
 --------------
 
-kanboost is a four-stage charge pump hard macro on IHP SG13G2. From one
-1.2 V rail it holds at least 3.8 V at 5 uA into 50 pF, built from thin-oxide
-sg13_lv devices only, and no gate oxide sees more than 1.1 times the supply.
-It biases the n-wells of an ECG patch's electrode input protection and its
-lead-off current sources.
+kanboost is a four-stage charge pump hard macro on IHP SG13G2. From one 1.2
+V rail it holds at least 3.8 V at 5 uA into 50 pF, built from thin-oxide
+sg13_lv devices only. With VDD within 1.08 to 1.32 V and the clock running,
+no gate oxide sees more than 1.1 times the supply from enable through steady
+state. It biases the n-wells of an ECG patch's electrode input protection
+and its lead-off current sources.
 
 Every pump stage is built from PMOS switches on cap_cmim, with every n-well
 on its own stage's node. The input switch of each branch is driven through a
@@ -88,6 +89,8 @@ load               50 pF, 5 uA      50 pF, 5 uA (unloaded: 50 pF and the
                                     divider)
 reference          0.6 V            0.6 V through 10 kOhm
 =================  ===============  ==========================================
+
+Removing or restoring VDD while VOUT is charged overstresses the pump.
 
 5. Electrical characteristics
 -----------------------------

@@ -445,9 +445,12 @@ says what this revision did with each.
      - A supply droop of about 0.1 V within 2 us, or removing VDD while
        enabled, leaves about 2 VDD on stage 1 (M3 gate to well) because
        OUT1 cannot follow VDD down.
-     - major (estimate)
-     - Not changed. No bench ramps the supply while enabled; the stress
-       count starts after the supply ramp.
+     - major
+     - Not changed. Removing VDD from steady state with VOUT charged, and
+       restoring it, overstresses the pump, and the datasheet says so and
+       bounds its oxide claim to VDD within 1.08 to 1.32 V. No bench of
+       the project ramps the supply while enabled; the stress count starts
+       after the supply ramp.
      - supply_droop listed in signoff/pending
    * - V6
      - The extraction has no n-well junction capacitance, about 23 fF on

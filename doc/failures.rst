@@ -950,3 +950,21 @@ read its log (spicerun.py --shared, keyed by the deck with its header and
 cells read in). The disable rows at 5 uA are read from the first 14 us of
 park_reenable, whose first 14 us were disable_park's run, so disable_park
 is gone.
+
+51. Oxide claim stated without its conditions
+---------------------------------------------
+
+The README and the datasheet said, with no condition, that no gate oxide
+sees more than 1.1 times the supply. Removing VDD from steady state with
+VOUT charged and restoring it overstresses the pump far beyond that, as N1
+collapses with the supply while stage 2's pump nodes stay up on their
+capacitors. No bench of the project ramps the supply while enabled. The
+claim now holds for VDD within 1.08 to 1.32 V with the clock running, from
+enable through steady state, and the operating conditions say that removing
+or restoring VDD while VOUT is charged overstresses the pump (supply_droop
+in signoff/pending). The architecture's restart row now gives the bench's
+re-enable as it runs: EN high again 3.5 us after it fell, with the pump
+clock rail at 0.69 to 0.78 of VDD (rail_at_reenable_ratio 0.785, 0.754 and
+0.686 at slow, tt and fast in hand runs of the re-enable deck cut at 6 us on
+the cells of b77f142, as in signoff sim on dd73b30). The 0.93 to 0.94 of
+note 30 was measured before the rail sink.

@@ -2,11 +2,12 @@
 
 kanboost is a four-stage charge pump hard macro on IHP SG13G2. From one 1.2 V
 rail it holds at least 3.8 V at 5 uA with thin-oxide sg13_lv devices only, and
-no gate oxide sees more than 1.1 times the supply. Every pump stage is built
-from PMOS switches on cap_cmim. The input switch of each branch is driven by a
-0 to 2VDD gate clock from a cross-coupled doubler, and its gate-restore switch
-has its gate on the stage input, so the gate's low level is referred to IN.
-The pump clocks run from a regulated rail whose amplitude rises as an
+with VDD within 1.08 to 1.32 V and the clock running, no gate oxide sees more
+than 1.1 times the supply from enable through steady state. Every pump stage is
+built from PMOS switches on cap_cmim. The input switch of each branch is driven
+by a 0 to 2VDD gate clock from a cross-coupled doubler, and its gate-restore
+switch has its gate on the stage input, so the gate's low level is referred to
+IN. The pump clocks run from a regulated rail whose amplitude rises as an
 exponential counted in clock cycles, with a time constant set by a capacitor
 ratio, and the doubler runs from a second rail that comes up within about 16 to
 24 cycles. A lost clock parks the macro. An rhigh divider and a two-stage
