@@ -125,14 +125,20 @@ def run(folder, deck, name="run.sp", timeout=None, fast_first=False):
 # their corner. The first bench to reach a deck runs it under a lock in the
 # sign-off run's own folder, and the others read its log once it ends. The
 # key holds the deck with its header and cells read in, so a bench that
-# simulates anything else runs on its own.
+# simulates anything else runs on its own. Each bench has its own copy of
+# the header and cells, whose first comment names the bench, so the key
+# reads them without their paths and comment lines.
 
 def shared_key(deck, step_sequence):
-    text = deck
-    for match in re.finditer(r"(?mi)^\.include\s+(\S+)\s*$", deck):
-        text += Path(match[1]).read_text(errors="replace")
-    text += " ".join(step_sequence)
-    return hashlib.sha256(text.encode()).hexdigest()[:20]
+    pieces = []
+    for line in deck.split("\n"):
+        match = re.match(r"(?i)\.include\s+(\S+)\s*$", line)
+        if match:
+            text = Path(match[1]).read_text(errors="replace")
+            line = "\n".join(card for card in text.split("\n") if not card.startswith("*"))
+        pieces.append(line)
+    pieces.append(" ".join(step_sequence))
+    return hashlib.sha256("\n".join(pieces).encode()).hexdigest()[:20]
 
 
 def run_shared(folder, deck, fast_first=False):

@@ -102,6 +102,19 @@ def test_shared_key_reads_the_included_cells(tmp_path):
     assert spicerun.shared_key(deck, ("3n",)) != spicerun.shared_key(deck, ("7n",))
 
 
+def test_shared_key_reads_past_the_bench_of_each_copy(tmp_path):
+    decks = []
+    for bench in ("steady_loaded", "idd"):
+        folder = tmp_path / bench
+        folder.mkdir()
+        (folder / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n.subckt stage a b\n.ends\n")
+        decks.append(f"title\n.include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n.end\n")
+    assert spicerun.shared_key(decks[0], ("7n",)) == spicerun.shared_key(decks[1], ("7n",))
+    (tmp_path / "idd" / "header.spice").write_text("* tt\n.temp 85\n.param vdd=1.2\n")
+    assert spicerun.shared_key(decks[0], ("7n",)) != spicerun.shared_key(decks[1], ("7n",))
+
+
 def test_failed_shared_run_is_made_again(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(spicerun, "run", fake_run(calls, fail=True))
