@@ -11,6 +11,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -178,35 +179,48 @@ def main(argv):
     # that asked for the same deck, or makes it for both.
     shared = bool(argv) and argv[0] == "--shared"
     argv = argv[1:] if shared else argv
-    # --also runs a second deck after the first, in a folder of its own
-    # named after it; the post command reads its files there. Every bench
-    # runs one ngspice at a time, because a run beside the sign-off's own
-    # ones took 1.6 times the processor time (doc/failures.rst, note 50).
-    also = None
-    if len(argv) > 1 and argv[0] == "--also":
-        also = ROOT / argv[1]
+    # --beside runs a second deck at the same time, in a folder of its own
+    # named after it; the post command reads its files there. Only the
+    # restart bench does so, because its enable from rest is the longest run
+    # of the sign-off and starts late; every other bench runs one ngspice at
+    # a time, since runs beyond the sign-off's count of cores took 1.6 times
+    # the processor time (doc/failures.rst, note 50).
+    beside = None
+    if len(argv) > 1 and argv[0] == "--beside":
+        beside = ROOT / argv[1]
         argv = argv[2:]
     if not argv:
         raise RunError("name the deck")
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = compose(ROOT / argv[0])
     spiceinit(folder)
-    if shared:
-        text, attempts = run_shared(folder, deck, fast_first)
-    else:
-        text, attempts = run(folder, deck, fast_first=fast_first)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        if shared:
+            first = pool.submit(run_shared, folder, deck, fast_first)
+        else:
+            first = pool.submit(run, folder, deck, fast_first=fast_first)
+        second = None
+        if beside:
+            beside_folder = folder / beside.stem
+            shutil.rmtree(beside_folder, ignore_errors=True)
+            beside_folder.mkdir()
+            spiceinit(beside_folder)
+            second = pool.submit(run, beside_folder, compose(beside))
+        # Both runs end before either result is read, so a failed one never
+        # leaves the other running.
+        errors = [first.exception(), second.exception() if second else None]
+    for error in errors:
+        if error:
+            raise error
+    text, attempts = first.result()
     for name, value in FIGURE.findall(text):
         print(f"{name} = {value}")
     print(f"attempts = {attempts}")
-    if also:
-        also_folder = folder / also.stem
-        shutil.rmtree(also_folder, ignore_errors=True)
-        also_folder.mkdir()
-        spiceinit(also_folder)
-        text, attempts = run(also_folder, compose(also))
+    if second:
+        text, attempts = second.result()
         for name, value in FIGURE.findall(text):
             print(f"{name} = {value}")
-        print(f"{also.stem}_attempts = {attempts}")
+        print(f"{beside.stem}_attempts = {attempts}")
     if len(argv) > 1:
         post = subprocess.run([sys.executable, str(ROOT / argv[1]), *argv[2:]], cwd=ROOT)
         if post.returncode != 0:

@@ -337,8 +337,8 @@ startup              the whole macro from rest, EN rising after 12 cycles,
                      of a p+ junction into its well, the bypass state at
                      the end; tmode runs in Icarus beside the macro and
                      latches COUNT and PASS
-restart              two runs, one after the other, both unloaded (50 pF
-                     and the divider): the whole macro from rest, EN rising
+restart              two runs side by side, both unloaded (50 pF and the
+                     divider): the whole macro from rest, EN rising
                      after 12 cycles, 272 cycles to steady state; and the
                      preset macro with EN falling after 8 cycles and high
                      again 3.5 us (14 cycles) after it fell, before the

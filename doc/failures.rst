@@ -938,10 +938,15 @@ one adc_bridge raised the time points of an 8 us start-up run from 7081 to
 other inputs bridged, or a 0.3 to 0.7 VDD input band). With xtrtol at the
 tolerance of the other runs (20) the same run made 7088 time points.
 
-The benches now start one ngspice at a time, and the longest benches come
-first. The restart bench runs its re-enable deck after its enable deck, a
-stopped run is repeated after it ends, and the model bench runs its block
-fits after the macro. tmode runs in the start-up run itself at every corner
+The benches now start one ngspice at a time: a stopped run is repeated
+after it ends, and the model bench runs its block fits after the macro. The
+restart bench alone keeps its re-enable deck beside its enable. The
+sign-off starts runs in the order of the rows, so the restart runs at slow
+and fast start only once the steady-state runs have ended, 24 minutes into
+the clean-clone CI of d2f8e10. There, with the re-enable deck after the
+enable, they had covered 46 and 43 of their 100 us after 36 minutes, which
+at that rate ends the sign-off's runs about 105 minutes after it started
+(an estimate from their progress); that CI was stopped for this change. tmode runs in the start-up run itself at every corner
 with xtrtol 20, in place of a run of its own at tt (the co-simulation ran
 at slow and fast in 9 us hand runs, COUNT rising every cycle from EN).
 steady_loaded, idd and the model bench ran the same preset macro at 5 uA,

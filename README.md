@@ -166,9 +166,11 @@ benches run through
 run that stops with timestep too small at 5 ns and then 3 ns, and prints the
 number of attempts (`doc/failures.rst`, note 18). Each bench runs one ngspice
 at a time, because runs beyond the sign-off's count of cores took about 1.6
-times the processor time each (note 50). The restart bench runs its
-unloaded enable from rest and then its disable and early re-enable from the
-preset steady state. steady_loaded, the model bench and idd share one run
+times the processor time each (note 50). The restart bench is the one
+exception: its unloaded enable from rest, the longest run, has its disable
+and early re-enable from the preset steady state beside it, because the
+sign-off starts it at slow and fast only once its first runs have ended.
+steady_loaded, the model bench and idd share one run
 of the preset macro at 5 uA at each corner. The start-up run carries tmode
 in Icarus with ngspice's xtrtol at 20, because ngspice otherwise cuts the
 truncation error tolerance to 1 once XSPICE devices are present. The 5 uA
