@@ -98,32 +98,28 @@ Removing or restoring VDD while VOUT is charged overstresses the pump.
 The table below gives every row of the specification with its figure at the
 three corners. Every macro figure comes from the whole macro in ngspice with
 the extracted stage and dbl (capacitance only) and the other cells as
-schematics with junction areas and estimated wire loads. Unless a row names
-another, the run is CI-6, the clean-clone run of commit 37e610c on 8 cores
-(sign-off of signoff/kanboost.toml, SIGNOFF OPEN), and CI-7, the clean-clone
-run of d1ff0be, gave the same figures. The soft start has since gained a
-rail sink that acts only while EN is low (section 6), so of these rows only
-the restart rows have new runs, signoff sim of the restart bench at each
-corner on dd73b30.
+schematics with junction areas and estimated wire loads. The run is CI-14,
+the clean-clone run of commit 423dae0 on 8 cores (sign-off of
+signoff/kanboost.toml, SIGNOFF OPEN).
 
 ========================  ==================  =========  =========  =========  ==============
 row                       limit               slow       tt         fast       bench
 ========================  ==================  =========  =========  =========  ==============
-loaded output             at least 3.8 V      5.037 V    5.711 V    6.304 V    steady_loaded
+loaded output             at least 3.8 V      5.036 V    5.711 V    6.304 V    steady_loaded
 unloaded output           at least 0.9 x 5VDD -          0.986      -          steady_unloaded
 rise, 10 to 90%           at most 40 us       29.9 us    30.3 us    34.3 us    startup
 trip from EN              at most 240 cycles  142.8      107.2      84.7       startup
 gate-source peak          at most 1.1 VDD     1.092      1.055      1.065      startup
 gate-drain peak           at most 1.1 VDD     1.092      1.055      1.053      startup
 gate-well peak            at most 1.1 VDD     1.092      1.054      1.052      startup
-restart gate-source       at most 1.1 VDD     1.064      1.051      1.065      restart
-restart gate-drain        at most 1.1 VDD     1.063      1.051      1.035      restart
+restart gate-source       at most 1.1 VDD     1.062      1.051      1.065      restart
+restart gate-drain        at most 1.1 VDD     1.055      1.041      1.032      restart
 restart gate-well         at most 1.1 VDD     1.059      1.056      1.057      restart
 trip point, 40 samples    3.48 to 3.72 V      3.595 to   3.586 to   3.581 to   trip
                                               3.665 V    3.655 V    3.645 V
 divider current           at most 1 uA        0.451 uA   0.600 uA   0.916 uA   trip
-supply current            at most 160 uA      -          58.6 uA    -          idd
-efficiency (stretch)      at least 0.30       -          0.406      -          idd
+supply current            at most 160 uA      -          58.85 uA   -          idd
+efficiency (stretch)      at least 0.30       -          0.405      -          idd
 ========================  ==================  =========  =========  =========  ==============
 
 The trip point is taken on the schematic detector with 40 mismatch samples at
@@ -132,24 +128,20 @@ the end of the supply ramp on. The stress peak at slow comes on stage 2 at the
 soft start's bypass hand-over, and at fast on the doubler's output PMOS.
 
 The test mode in the whole macro, the model and the logic are judged as
-below. The start-up figures come from the tmode run of the start-up bench
-at tt in CI-9, the clean-clone run of f6be907 (tmode in Icarus beside the
-macro, extracted stage and dbl), the model's from signoff sim of the model bench at each corner on
-commits 6ddb959 (tt) and 6b2bfc9 (slow, fast), and the logic and flow
-figures from tb/run_logic.py on 9f74452 and flow/run_flow.py on e4f21fc.
-CI-7 gave the same figures for every row of this table.
+below, all in CI-14 (tmode in Icarus inside the start-up run at every
+corner, extracted stage and dbl).
 
 ========================  ==================  ==========================================  ==============
 row                       limit               figure                                      bench
 ========================  ==================  ==========================================  ==============
-test-mode COUNT           1 to 240 cycles     107 at tt (trip at 107.17 cycles)                              startup
-test-mode PASS            1                   1 at tt                               startup
-model agreement           at most 80 mV       17.1 mV slow, 0.4 mV tt, 0.6 mV fast                             model
+test-mode COUNT           1 to 240 cycles     142 slow, 107 tt, 84 fast                   startup
+test-mode PASS            1                   1 at every corner                           startup
+model agreement           at most 80 mV       17.7 mV slow, 0.4 mV tt, 0.6 mV fast        model
 test-mode bench           0 failures          0 of 20 cases (Icarus)                      logic
 reset test                0 unknown outputs   0 of 9 output bits (Icarus)                 logic
-setup slack               at least 0 ns       24.21 ns (slow, recovery of RST_N)                                  flow
-hold slack                at least 0 ns       0.104 ns (fast)                                   flow
-route violations          0                   0                                  flow
+setup slack               at least 0 ns       24.21 ns (slow, recovery of RST_N)          flow
+hold slack                at least 0 ns       0.104 ns (fast)                             flow
+route violations          0                   0                                           flow
 ========================  ==================  ==========================================  ==============
 
 6. Start-up and stress
@@ -174,8 +166,7 @@ devices. The peak just after EN comes while the gate clocks come up over 16
 to 24 cycles, and the late rise at slow is the bypass header taking over RAIL
 from the regulator. In steady state with 50 pF and the divider, and with no
 shunt elements on any node, every device stays within 1.070 VDD at fast
-over the last 40 of 80 cycles (steady_stress, signoff sim on the working
-tree of 535f8cf with the doubler's keeper pull-ups).
+over the last 40 of 80 cycles (steady_stress, CI-14).
 
 When EN falls with the clock running, the bypass opens, the soft start
 ramps the pump clock rail down and the macro parks after about 35 cycles. A
@@ -183,9 +174,9 @@ sink in the soft start brings RAIL down with the chain, so the macro parks
 with RAIL at 0.40 to 0.65 VDD even with the output unloaded, and the park
 step stays small. From EN low through park every device stays within 1.084
 VDD with 5 uA and within 1.065 VDD with 50 pF and the divider only
-(disable_park and disable_unloaded, CI-9). EN rising again 12 cycles into
-park with 5 uA and the output still charged gives at most 1.064 VDD from EN
-on (park_reenable, CI-9).
+(park_reenable up to 14 us and disable_unloaded, CI-14). EN rising again 12
+cycles into park with 5 uA and the output still charged gives at most 1.064
+VDD from EN on (park_reenable, CI-9).
 
 Figure 3 gives the trip point referred to the output over 40 mismatch
 samples at each corner (trip bench, CI-6).
@@ -269,23 +260,23 @@ VOC and ROUT come from four extracted stages with bench clocks at 2.5 and
 NSS, GAIN and NDELAY come from the soft-start cell's RAIL sampled once a
 cycle, and VTRIP and RDIV from the detector bench. The model's loaded
 output at 5 uA is compared with the whole macro preset at 5 uA, a load not
-used in the fit. The fitted parameters are listed below (signoff sim of the
-model bench, 6ddb959 at tt and 6b2bfc9 at slow and fast).
+used in the fit. The fitted parameters are listed below (the model bench in
+CI-14).
 
 =========================  ==========  ==========  ==========
 parameter                  slow        tt          fast
 =========================  ==========  ==========  ==========
-VOC (V)                    5.377       5.957       6.553
+VOC (V)                    5.376       5.957       6.553
 ROUT (kOhm)                55.97       40.25       36.57
 CPUMP (pF)                 43.33       48.13       52.93
-NSS (cycles)               120.3       122.6       124.3
+NSS (cycles)               120.2       122.6       124.3
 GAIN                       1.178       1.192       1.193
-NDELAY (cycles)            0.05        0.05        -1.29
-VTRIP (V)                  3.605       3.602       3.598
+NDELAY (cycles)            0.06        0.05        -1.29
+VTRIP (V)                  3.605       3.602       3.597
 RDIV (MOhm)                7.98        6.00        3.93
 model VOUT at 5 uA (V)     5.0611      5.7171      6.3113
-macro VOUT at 5 uA (V)     5.0440      5.7175      6.3107
-error (mV)                 17.1        0.4         0.6
+macro VOUT at 5 uA (V)     5.0435      5.7175      6.3107
+error (mV)                 17.7        0.4         0.6
 model rise (us)            29.7        29.8        31.7
 model trip (cycles)        127.5       100.0       85.5
 =========================  ==========  ==========  ==========

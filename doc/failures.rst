@@ -956,6 +956,15 @@ cells read in). The disable rows at 5 uA are read from the first 14 us of
 park_reenable, whose first 14 us were disable_park's run, so disable_park
 is gone.
 
+CI-14, the clean-clone run of 423dae0 with these changes, took 105.0 minutes
+(46,897 processor seconds) and met every row that CI-12 met. The sign-off
+starts runs in the order of the rows, and there the 30 phase samples took
+the free cores before clock_pause, park_reenable and disable_unloaded, which
+started only 82 to 94 minutes into the sign-off and were the last runs. The
+rows of the project's own now list the longest runs first and the phase
+samples last. CI stays above its 30-minute aim and close to its hard limit
+(ci_time in signoff/pending).
+
 51. Oxide claim stated without its conditions
 ---------------------------------------------
 

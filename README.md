@@ -39,79 +39,63 @@ The table below gives every locked row of the specification and the rows of
 the project's own. The stage and the doubler are drawn, so every macro
 bench simulates their extracted netlists (capacitance only) with the other
 cells as schematics, which carry the kit's junction estimates and estimated
-wire loads. CI-6 is the clean-clone `.ci/run` of commit 37e610c on 8 cores
-(86.7 minutes, SIGNOFF OPEN), which gave the same figures as CI-5 (b75631e).
-Every figure below comes from it, except where its row names another run.
-CI-7, the clean-clone run of d1ff0be (98.1 minutes, SIGNOFF OPEN), gave the
-same figures again, and the same figures as the hand runs named for the
-model, logic, flow and test-mode rows. The soft start has since gained a
-rail sink that acts only while EN is low, so the rows of the benches that
-lower EN (restart, disable and re-enable) name their runs on the
-cells of 681d906 or later. CI-9, the clean-clone run of f6be907 with the
-sink's gate switched (doc/failures.rst, note 43), gave the CI-7 figures
-for the start-up rows at every corner.
-The datasheet, `doc/datasheet.rst`, gives the same results with the model's
+wire loads. CI-14 is the clean-clone `.ci/run` of commit 423dae0 on 8 cores
+(105.0 minutes, SIGNOFF OPEN), and every figure below comes from it. The
+datasheet, `doc/datasheet.rst`, gives the same results with the model's
 fitted parameters, the test mode's registers and the layouts.
 
 | row | limit | figure | view | run |
 |---|---|---|---|---|
 | unloaded_output | at least 0.90 of 5 VDD, tt | 0.9861 | extracted stage and dbl | steady_unloaded, tt |
-| loaded_output | at least 3.8 V | 5.037 V slow, 5.711 V tt, 6.304 V fast | extracted stage and dbl | steady_loaded (140, 100 and 100 cycles) |
-| supply_current | at most 160 uA, tt | 58.85 uA | extracted stage and dbl | idd, tt (steady_loaded's run, hand run on the cells of b77f142) |
-| efficiency (stretch) | at least 0.30, tt | 0.405 | extracted stage and dbl | idd, tt (steady_loaded's run, hand run on the cells of b77f142) |
+| loaded_output | at least 3.8 V | 5.036 V slow, 5.711 V tt, 6.304 V fast | extracted stage and dbl | steady_loaded |
+| supply_current | at most 160 uA, tt | 58.85 uA | extracted stage and dbl | idd, tt (steady_loaded's run) |
+| efficiency (stretch) | at least 0.30, tt | 0.405 | extracted stage and dbl | idd, tt (steady_loaded's run) |
 | rise_time | at most 40 us | 29.9 us slow, 30.3 us tt, 34.3 us fast | extracted stage and dbl | startup |
 | function_typical | trip within 240 cycles, tt | 107.2 cycles | extracted stage and dbl | startup, tt |
-| function | trip within 240 cycles | 142.8 cycles slow, 107.2 tt, 84.7 fast | extracted stage and dbl | startup |
-| stress_gate_source | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.065 fast | extracted stage and dbl | startup |
-| stress_gate_drain | at most 1.10 VDD | 1.092 slow, 1.055 tt, 1.053 fast | extracted stage and dbl | startup |
-| stress_gate_well | at most 1.10 VDD | 1.092 slow, 1.054 tt, 1.052 fast | extracted stage and dbl | startup |
-| restart_gate_source | at most 1.10 VDD | 1.064 slow, 1.052 tt, 1.065 fast | extracted stage and dbl | restart (CI-9) |
-| restart_gate_drain | at most 1.10 VDD | 1.063 slow, 1.051 tt, 1.036 fast | extracted stage and dbl | restart (CI-9) |
-| restart_gate_well | at most 1.10 VDD | 1.059 slow, 1.056 tt, 1.057 fast | extracted stage and dbl | restart (CI-9) |
+| function | trip within 240 cycles | 142.8 slow, 107.2 tt, 84.7 fast | extracted stage and dbl | startup |
+| stress_gate_source | at most 1.10 VDD | 1.0922 slow, 1.0547 tt, 1.0653 fast | extracted stage and dbl | startup |
+| stress_gate_drain | at most 1.10 VDD | 1.0922 slow, 1.0547 tt, 1.0526 fast | extracted stage and dbl | startup |
+| stress_gate_well | at most 1.10 VDD | 1.0918 slow, 1.0545 tt, 1.0523 fast | extracted stage and dbl | startup |
+| restart_gate_source | at most 1.10 VDD | 1.0623 slow, 1.0508 tt, 1.0653 fast | extracted stage and dbl | restart |
+| restart_gate_drain | at most 1.10 VDD | 1.0549 slow, 1.0412 tt, 1.0322 fast | extracted stage and dbl | restart |
+| restart_gate_well | at most 1.10 VDD | 1.0588 slow, 1.0556 tt, 1.0566 fast | extracted stage and dbl | restart |
 | forward_bias (own) | at most 0.3 V | unmet: 0.971 V slow, 0.882 V tt, 0.855 V fast | extracted stage and dbl | startup |
 | bypass_closed (own) | 1 | 1 at every corner | extracted stage and dbl | startup |
-| en_before_clk rows (own) | parked; at most 0.15 VDD | parked; 0.086 tt, 0.088 slow, 0.130 fast | extracted stage and dbl | en_before_clk |
-| clock_pause rows (own) | parked; rail at most 0.1 VDD; at most 0.15 VDD | parked; rail 0.000; 0.085 tt, 0.088 slow, 0.085 fast | extracted stage and dbl | clock_pause |
-| clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.379 tt, 1.322 slow, 1.403 fast (56 cycles after the clock returns) | extracted stage and dbl | clock_pause (signoff sim, working tree of 0c7f9c5) |
-| steady stress, no shunt elements (own) | at most 1.10 VDD, fast | gate-source 1.0696, gate-drain 1.0254, gate-well 1.0570 (1.0550, 1.0225, 1.0581 at tt, not a row) | extracted stage and dbl | steady_stress (signoff sim, working tree of 535f8cf with the keeper pull-ups) |
-| disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | park_reenable up to 14 us (disable_park in CI-9) |
-| disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 | extracted stage and dbl | disable_park (CI-9); park_reenable up to 14 us at slow gave 1.0840 and 1.0836 (signoff sim on the cells of b77f142) |
-| unloaded disable rows (own) | parked; at most 1.10 VDD | parked at every corner; gate-source 1.0457 slow, 1.0502 tt, 1.0650 fast; gate-drain 1.0457, 1.0325, 1.0322; gate-well 1.0451, 1.0318, 1.0313 | extracted stage and dbl | disable_unloaded (CI-9) |
-| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable (CI-9) |
-| reenable stress (own) | at most 1.10 VDD | gate-source and gate-drain 1.0841 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0837, 1.0719, 1.0659 (each at EN falling); from EN rising on, 1.064, 1.052 and 1.037 | extracted stage and dbl | park_reenable (CI-9) |
-| phase_gaps (own) | at least 1 ns | 1.68 to 1.82 ns tt, 2.11 to 2.30 ns slow, 1.53 to 1.64 ns fast (10 samples each) | extracted dbl, schematic ckdrv | phases |
+| startup_count, startup_pass (own) | 1 to 240 cycles; 1 | 142 slow, 107 tt, 84 fast; 1 at every corner | extracted stage and dbl, tmode in Icarus | startup |
+| en_before_clk rows (own) | parked; at most 0.15 VDD | parked; 0.088 slow, 0.086 tt, 0.130 fast | extracted stage and dbl | en_before_clk |
+| clock_pause rows (own) | parked; rail at most 0.1 VDD; at most 0.15 VDD | parked; rail 0.000; 0.088 slow, 0.085 tt, 0.085 fast | extracted stage and dbl | clock_pause |
+| clock_pause_stress (own) | at most 1.10 VDD | unmet: 1.3220 slow, 1.3782 tt, 1.4033 fast (56 cycles after the clock returns) | extracted stage and dbl | clock_pause |
+| steady stress, no shunt elements (own) | at most 1.10 VDD, fast | gate-source 1.0696, gate-drain 1.0254, gate-well 1.0570 | extracted stage and dbl | steady_stress, fast |
+| disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | park_reenable up to 14 us |
+| disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-drain 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0836 slow, 1.0720 tt, 1.0659 fast | extracted stage and dbl | park_reenable up to 14 us |
+| unloaded disable rows (own) | parked; at most 1.10 VDD | parked at every corner; gate-source 1.0479 slow, 1.0500 tt, 1.0649 fast; gate-drain 1.0456 slow, 1.0325 tt, 1.0490 fast; gate-well 1.0450 slow, 1.0318 tt, 1.0313 fast | extracted stage and dbl | disable_unloaded |
+| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable |
+| reenable stress (own) | at most 1.10 VDD | gate-source 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-drain 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0836 slow, 1.0720 tt, 1.0659 fast | extracted stage and dbl | park_reenable |
+| phase_gaps (own) | at least 1 ns | 2.12 to 2.31 ns slow, 1.68 to 1.82 ns tt, 1.53 to 1.64 ns fast (10 samples each) | extracted dbl, schematic ckdrv | phases |
 | trip_chatter (own) | 1 edge | 1 at every corner | schematic | trip_ripple |
-| softstart_phase_margin (own) | at least 45 deg | 73.1 tt, 76.3 slow, 76.7 fast deg | schematic | softstart_stability |
-| trip_point | 3.48 to 3.72 V | 3.586 to 3.655 V tt, 3.595 to 3.665 V slow, 3.581 to 3.645 V fast (0.5 V/us, 40 samples each) | schematic | trip |
-| trip_slow_ramp (own) | 3.48 to 3.72 V | 3.602 V tt, 3.605 V slow, 3.597 V fast | schematic | trip |
-| divider_current | at most 1 uA | 0.600 uA tt, 0.451 uA slow, 0.916 uA fast | schematic | trip |
-| stage_chain_output (stage.toml) | at least 3.8 V | 5.751 V tt, 5.099 V slow, 6.365 V fast | extracted stage | stage_chain |
-| dbl_gate_swing (dbl.toml) | at least 1.9 VDD | 1.985 tt, 1.984 slow, 1.986 fast | extracted dbl | dbl_block |
-| model_agreement | at most 80 mV | 17.1 mV slow, 0.4 mV tt, 0.6 mV fast | model against extracted stage and dbl | model (signoff sim, 6ddb959 tt, 6b2bfc9 slow and fast) |
-| model_rout (own) | at most 70 kOhm, slow | 55.97 kOhm | extracted stage | model (signoff sim, 6b2bfc9) |
-| logic_bench | 0 failures | 0 of 20 cases | RTL and model | logic (tb/run_logic.py, 9f74452) |
-| logic_reset | 0 unknown outputs | 0 of 9 output bits | RTL | logic (tb/run_logic.py, 9f74452) |
-| setup_slack | at least 0 ns | 24.21 ns (slow, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
-| hold_slack | at least 0 ns | 0.104 ns (fast, 5% derate) | routed tmode | flow (flow/run_flow.py, e4f21fc) |
-| route_violations | 0 | 0 | routed tmode | flow (flow/run_flow.py, e4f21fc) |
-| startup_count, startup_pass (own) | 1 to 240 cycles; 1 | 107 at tt (trip at 107.17 cycles); 1 | extracted stage and dbl, tmode in Icarus | startup at tt, tmode in the start-up run (signoff sim on the cells of b77f142) |
+| softstart_phase_margin (own) | at least 45 deg | 76.3 deg slow, 73.1 deg tt, 76.7 deg fast | schematic | softstart_stability |
+| trip_point | 3.48 to 3.72 V | 3.595 to 3.665 V slow, 3.586 to 3.655 V tt, 3.581 to 3.645 V fast (0.5 V/us, 40 samples each) | schematic | trip |
+| trip_slow_ramp (own) | 3.48 to 3.72 V | 3.605 V slow, 3.602 V tt, 3.597 V fast | schematic | trip |
+| divider_current | at most 1 uA | 0.451 uA slow, 0.600 uA tt, 0.916 uA fast | schematic | trip |
+| stage_chain_output (stage.toml) | at least 3.8 V | 5.099 V slow, 5.751 V tt, 6.365 V fast | extracted stage | stage_chain |
+| dbl_gate_swing (dbl.toml) | at least 1.9 VDD | 1.984 slow, 1.985 tt, 1.986 fast | extracted dbl | dbl_block |
+| model_agreement | at most 80 mV | 17.67 mV slow, 0.36 mV tt, 0.62 mV fast | model against extracted stage and dbl | model |
+| model_rout (own) | at most 70 kOhm, slow | 55.97 kOhm | extracted stage | model, slow |
+| logic_bench | 0 failures | 0 of 20 cases | RTL and model | logic |
+| logic_reset | 0 unknown outputs | 0 of 9 output bits | RTL | logic |
+| setup_slack | at least 0 ns | 24.21 ns (slow, 5% derate) | routed tmode | flow |
+| hold_slack | at least 0 ns | 0.104 ns (fast, 5% derate) | routed tmode | flow |
+| route_violations | 0 | 0 | routed tmode | flow |
 
 The stress peaks of the start-up come on stage 2 at the bypass hand-over at
-slow and tt and on the doubler's MOBP at fast, where each pump clock edge
-kicks GP above its doubler node (doc/failures.rst, notes 26 and 29). The
-restart peaks at slow and tt come on a doubler keeper at EN. Rows still
-open, with their best figures and reasons, are listed in `signoff/pending`,
-which the sign-off run prints. The crossings are in `doc/crossings.rst`, and
-the layouts in section 3.6 of `doc/architecture.rst`.
-
-The doubler's keeper pull-ups (doc/failures.rst, note 48) came after the
-runs named in the table, except steady_stress's. Hand runs with them
-(signoff sim on the working tree of 535f8cf with the pull-ups) gave the
-table's figures to within 0.001 VDD, 0.1 us and 0.01 cycles for startup at
-fast, disable_park and park_reenable at slow, clock_pause at fast and the
-gate-source and gate-well rows of disable_unloaded at fast, and 58.80 uA
-and 0.405 for idd at tt. disable_unloaded's gate-drain peak at fast rose to
-1.049 VDD from 1.032, on a stage 3 device at the park.
+slow and tt and on the doubler at fast, where each pump clock edge kicks GP
+above its doubler node (doc/failures.rst, notes 26 and 29). The restart's
+gate-source peak comes on a doubler device at EN at slow, and at tt and
+fast on a doubler device near the end of the unloaded enable run (the
+worst-device lines of CI-14). Rows still open, with their best figures and
+reasons, are listed in `signoff/pending`, which the sign-off run prints. The
+crossings are in `doc/crossings.rst`, and the layouts in section 3.6 of
+`doc/architecture.rst`.
 
 ## 3. Commands
 
