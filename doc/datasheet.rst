@@ -12,8 +12,9 @@ kanboost is a four-stage charge pump hard macro on IHP SG13G2. From one 1.2
 V rail it holds at least 3.8 V at 5 uA into 50 pF, built from thin-oxide
 sg13_lv devices only. With VDD within 1.08 to 1.32 V and the clock running,
 no gate oxide sees more than 1.1 times the supply from enable through steady
-state. It biases the n-wells of an ECG patch's electrode input protection
-and its lead-off current sources.
+state. A re-enable from park with only 50 pF and the divider on the output
+exceeds this bound. It biases the n-wells of an ECG patch's electrode input
+protection and its lead-off current sources.
 
 Every pump stage is built from PMOS switches on cap_cmim, with every n-well
 on its own stage's node. The input switch of each branch is driven through a
@@ -176,7 +177,8 @@ step stays small. From EN low through park every device stays within 1.084
 VDD with 5 uA and within 1.065 VDD with 50 pF and the divider only
 (park_reenable up to 14 us and disable_unloaded, CI-14). EN rising again 12
 cycles into park with 5 uA and the output still charged gives at most 1.064
-VDD from EN on (park_reenable, CI-9).
+VDD from EN on (park_reenable, CI-9). EN rising again from park with only
+50 pF and the divider on the output overstresses the pump.
 
 Figure 3 gives the trip point referred to the output over 40 mismatch
 samples at each corner (trip bench, CI-6).

@@ -859,10 +859,11 @@ runs named in the answers are the project's.
        lowers EN during the ramp.
      - disable rows at every corner; ramp_disable listed in signoff/pending
    * - E2
-     - No bench re-enables an unloaded chain after a park, where the
-       output has fallen only about 37 mV.
-     - major (estimate)
-     - Not built.
+     - A re-enable from park with only 50 pF and the divider on the
+       output exceeds 1.1 VDD as the chain rebalances from its parked
+       rest state.
+     - major
+     - Not fixed; stated in README and datasheet; not run.
      - unloaded_reenable listed in signoff/pending
    * - E3
      - The test-mode logic runs on transistors at tt only, in a run

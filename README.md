@@ -3,15 +3,16 @@
 kanboost is a four-stage charge pump hard macro on IHP SG13G2. From one 1.2 V
 rail it holds at least 3.8 V at 5 uA with thin-oxide sg13_lv devices only, and
 with VDD within 1.08 to 1.32 V and the clock running, no gate oxide sees more
-than 1.1 times the supply from enable through steady state. Every pump stage is
-built from PMOS switches on cap_cmim. The input switch of each branch is driven
-by a 0 to 2VDD gate clock from a cross-coupled doubler, and its gate-restore
-switch has its gate on the stage input, so the gate's low level is referred to
-IN. The pump clocks run from a regulated rail whose amplitude rises as an
-exponential counted in clock cycles, with a time constant set by a capacitor
-ratio, and the doubler runs from a second rail that comes up within about 16 to
-24 cycles. A lost clock parks the macro. An rhigh divider and a two-stage
-comparator raise TRIP when the output passes 3.6 V.
+than 1.1 times the supply from enable through steady state. A re-enable from
+park with only 50 pF and the divider on the output exceeds this bound. Every
+pump stage is built from PMOS switches on cap_cmim. The input switch of each
+branch is driven by a 0 to 2VDD gate clock from a cross-coupled doubler, and
+its gate-restore switch has its gate on the stage input, so the gate's low
+level is referred to IN. The pump clocks run from a regulated rail whose
+amplitude rises as an exponential counted in clock cycles, with a time constant
+set by a capacitor ratio, and the doubler runs from a second rail that comes up
+within about 16 to 24 cycles. A lost clock parks the macro. An rhigh divider
+and a two-stage comparator raise TRIP when the output passes 3.6 V.
 
 ## 1. Block diagram
 
@@ -69,8 +70,8 @@ fitted parameters, the test mode's registers and the layouts.
 | disable rows, 5 uA (own) | parked; rails at most 0.1 VDD | parked at every corner; rails 0.000 | extracted stage and dbl | park_reenable up to 14 us |
 | disable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-drain 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0836 slow, 1.0720 tt, 1.0659 fast | extracted stage and dbl | park_reenable up to 14 us |
 | unloaded disable rows (own) | parked; at most 1.10 VDD | parked at every corner; gate-source 1.0479 slow, 1.0500 tt, 1.0649 fast; gate-drain 1.0456 slow, 1.0325 tt, 1.0490 fast; gate-well 1.0450 slow, 1.0318 tt, 1.0313 fast | extracted stage and dbl | disable_unloaded |
-| reenable rows (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable |
-| reenable stress (own) | at most 1.10 VDD | gate-source 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-drain 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0836 slow, 1.0720 tt, 1.0659 fast | extracted stage and dbl | park_reenable |
+| reenable rows, 5 uA (own) | parked before EN; running after EN | parked and running at every corner | extracted stage and dbl | park_reenable |
+| reenable stress, 5 uA (own) | at most 1.10 VDD | gate-source 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-drain 1.0840 slow, 1.0726 tt, 1.0669 fast; gate-well 1.0836 slow, 1.0720 tt, 1.0659 fast | extracted stage and dbl | park_reenable |
 | phase_gaps (own) | at least 1 ns | 2.12 to 2.31 ns slow, 1.68 to 1.82 ns tt, 1.53 to 1.64 ns fast (10 samples each) | extracted dbl, schematic ckdrv | phases |
 | trip_chatter (own) | 1 edge | 1 at every corner | schematic | trip_ripple |
 | softstart_phase_margin (own) | at least 45 deg | 76.3 deg slow, 73.1 deg tt, 76.7 deg fast | schematic | softstart_stability |
